@@ -1,0 +1,182 @@
+=====================
+Design review table
+=====================
+
+This table answers the findings of *Design review of the first plan*. Each
+row gives a finding's failing case, its severity, the fix made to the plan (with
+the section of *Visal architecture* that holds it), and the test or run that
+covers it.
+
+No finding is covered yet. The device cells and the interdigitated pair, which
+are the only parts built so far, cover none of them, and none of the covering
+benches, studies, scripts or faults exists. Where a row says *not yet covered*,
+it names the rows of the open-items list (``signoff/pending``) that track what
+will cover it. Rows keyed ``modulator:spec:ROW`` are specification rows that
+``signoff run signoff/modulator.toml`` judges; rows keyed ``visal:...`` are the
+project's own.
+
+Findings
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 28 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - **Replica current copy follows VIN.** The output PMOS's VSD runs from
+       1.6 V to 0.2 V while the replica's drain sits at the timing node. With
+       long channels the copy is −15 % at VIN1 = 0.2 V and +12 % at 1.6 V at tt
+       (1/T nonlinearity 2.3 to 3.7 % of full scale). At 1.62 V and
+       VIN1 = 1.6 V the output device is in triode with 20 mV across it and the
+       replica carries 3 to 5 times its current.
+     - high
+     - Replica drains held at the buffer output by an auxiliary amplifier and
+       a cascode; cascoded discharge mirror; idle-device minimum current of
+       20 nA or less. *Visal architecture, section V-to-I converter.*
+     - Not yet covered. Current-copy bench at tt and 1.62 V before layout
+       (``visal:study:current_copy``); linearity and formula rows
+       (``modulator:spec:linearity``, ``modulator:spec:formula_match``).
+   * - 2
+     - **Comparator delay enters each phase twice.** A 0.4 µA telescopic
+       comparator trips 110 to 200 ns late at 0.1 V/µs. The overshoot is
+       recovered in the next phase, so the period error at
+       VIN1 = VIN2 = 1.6 V is about 4·td, 7.5 % at tt against a 3 % limit, and
+       T_LOW moves 4 % over the VIN2 range.
+     - high
+     - Series resistor Rs with Rs·C equal to the delay, the comparators
+       watching the node above it; a regenerative stage after the
+       preamplifier; an explicit formula error budget. *Visal architecture,
+       sections Comparator and latch, and Budgets.*
+     - Not yet covered. Formula row at tt (``modulator:spec:formula_match``);
+       crosstalk stretch row (``visal:bench:crosstalk``); comparator delay
+       bench at 0.1 V/µs before the current budget is frozen
+       (``visal:study:comparator_delay``).
+   * - 3
+     - **Right-half-plane zero of plain Miller compensation.** Where both input
+       pairs conduct (tt, VIN = 0.45 to 0.5 V), gm_out/gm_in is 1 to 1.6, the
+       zero costs 30 to 34°, and the loop with the resistor and replica load
+       has 38 to 50° of margin against 55°. At ff, 125 °C, 1.62 V and
+       VIN = 0.3 V the zero alone costs 40°.
+     - high
+     - Indirect (cascode) Miller compensation into the summing stage's cascode
+       nodes. *Visal architecture, section Buffer.*
+     - Not yet covered. Loop bench stepped through 0.3 to 0.7 V at three
+       supplies and five corners (``modulator:spec:phase_margin``,
+       ``visal:bench:loop``).
+   * - 4
+     - **Quiescent current over 8 µA at fs, 125 °C, 1.98 V, hidden by the
+       simulator.** A PTAT beta multiplier grows 1.95 times (UT up 1.33, R down
+       to 0.68 with res low and the kit's coefficients). ngspice ignores
+       res_xhigh_po's tc1 and tc2 because the body is a voltage-dependent
+       resistor, so sign-off sees only 1.56 times and would pass 6.7 µA where
+       the kit predicts 8.4 µA. The budget also left out the resistor and
+       mirror-input currents.
+     - high
+     - Bias flattened with a CTAT current to 1.3 times from 27 to 125 °C; a
+       3.7 µA budget at tt; a 'tool:' row with a hand check of the kit's
+       coefficients; a quiescent bench that defines the subtracted currents
+       and extrapolates to zero. *Visal architecture, sections Modulator,
+       Simulation hazard: the resistor's temperature coefficient, and
+       Budgets.*
+     - Not yet covered. Temperature-coefficient check script with its own
+       tests (``visal:study:tc_check``, standing in for the 'tool:' row
+       ``visal:tool:res_xhigh_po_tc``); quiescent row at five corners and
+       three supplies (``modulator:spec:quiescent_current``,
+       ``visal:bench:quiescent``).
+   * - 5
+     - **The 4x class-AB mirror fault may not be caught.** With 0.3 µA of
+       class-AB current per buffer, a mirror at four times its ratio gives 5.2
+       to 6.1 µA at tt, under 8 µA at every corner unless the design sits on
+       its budget.
+     - high
+     - One class-AB reference mirror for both buffers, with the stacks in weak
+       inversion, so the output and replica currents follow the square of the
+       ratio; the patched current computed at every corner when the buffer is
+       sized; a miss is listed, never fixed by weakening the design.
+       *Visal architecture, section Verification.*
+     - Not yet covered. Fault entry on the quiescent row
+       (``visal:fault:classab_mirror_4x``); if the patched copy does not clear
+       8 µA at some corner, it stays as a listed miss.
+   * - 6
+     - **Geometry checker can pass a deleted ring side.** A checker that looks
+       for closed tap loops finds none in a U-shaped ring and reports nothing;
+       merged metal can close a ring whose diffusion is cut; a dummy missing
+       inside an array's perimeter is not at a row end.
+     - medium
+     - Expectations taken from the netlist and the design: every matched group
+       and n-well inside a closed loop of tap diffusion, metal excluded; the
+       dummy rule extended to array perimeters. *Visal architecture, section
+       Primitives.*
+     - Not yet covered. Checker tests: U-shaped ring and diffusion-only cut
+       (must fail), metal-only cut (must pass)
+       (``visal:library:geometry_checker``); two fault entries
+       (``visal:fault:dummy_deleted``,
+       ``visal:fault:guard_ring_segment_deleted``).
+   * - 7
+     - **No headroom above the PMOS output gate at 125 °C.** The lvt output
+       PMOS needs only 0.17 to 0.26 V of VSG at 100 nA at fs and ff, 125 °C,
+       while a current source and a cascode above its gate need 0.21 V or
+       more.
+     - medium
+     - The floating class-AB transistors double as the output branch's
+       cascodes; the sizing script checks 125 °C at fs and ff. *Visal
+       architecture, sections Buffer and gm/ID sizing.*
+     - Not yet covered. Sizing script check (``visal:library:sizing``); static
+       and quiescent rows at fs_hot_high (``modulator:spec:static_error``,
+       ``modulator:spec:quiescent_current``).
+   * - 8
+     - **MiM dummy rings break the area budget.** An 8 pF array with a dummy
+       ring takes about 10,300 µm², and rings on the Miller capacitors push
+       the macro to about 44,800 µm² against 40,000 µm².
+     - medium
+     - A dummy ring only where a ratio matters; the timing capacitor as five
+       large units, optionally over the resistor strings. *Visal architecture,
+       sections Primitives, Modulator and Budgets.*
+     - Not yet covered. Area row (``modulator:spec:area``).
+
+Notes that close with little margin
+===================================
+
+These stay in the plan as they are (*Design review of the first plan*, the
+notes after its findings table). None is covered yet.
+
+Offset budget
+   The kit's Pelgrom coefficient for pfet_01v8_lvt is about 10.9 mV·µm, so a
+   20 µm² PMOS input pair alone gives σ of 2.9 mV, and mean plus three sigma
+   near 9 mV where only that pair conducts, against the 12 mV limit. The
+   summing stage's current sources are sized inside what is left. *Visal
+   architecture, section Buffer.* Covered by the offset row once its bench
+   exists (``modulator:spec:offset_3sigma``, ``visal:bench:offset``).
+
+Power-down leakage
+   Every lvt device has L ≥ 1 µm unless its leakage is budgeted: at
+   L = 0.35 µm pfet_01v8_lvt leaks about 3.4 nA/µm at 27 °C and 1.5 µA/µm at
+   125 °C. *Visal architecture, section Device cells.* Covered by the
+   power-down stretch row (50 nA at 27 °C) and the quiescent row at the hot
+   corners once their benches exist (``visal:bench:powerdown``,
+   ``modulator:spec:quiescent_current``).
+
+CI time
+   The short forms must fit 60 minutes on a 2-core machine, and every ngspice
+   start costs about 5 s of model loading, so each fault re-runs only the row
+   it targets and no fault re-runs the long modulator transients. *Visal
+   architecture, section Verification.* Not yet covered: no bench or fault
+   exists to time (the ``visal:bench:*`` and ``visal:fault:*`` rows).
+
+Static-error range above a 1.62 V supply
+========================================
+
+The static-error row keeps its 3 mV limit over inputs from 0.05 to 1.75 V. Its
+bench applies no input above VDD − 50 mV, so at a 1.62 V supply the inputs from
+1.57 to 1.75 V, which lie above the supply, are not applied, and that part of
+the range is listed as unmet (``visal:unmet:static_error_above_vdd``). At 1.8 V
+and 1.98 V the whole range is applied. The linearity row keeps 0.2 to 1.6 V at
+every corner, including 1.62 V, where the regulated replica of *Visal
+architecture, section V-to-I converter* is the design's attempt at it. Neither
+is covered yet (``modulator:spec:static_error``,
+``modulator:spec:linearity``).

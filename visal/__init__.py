@@ -1,0 +1,1 @@
+"""Visal: SKY130 layout primitives on klayout.db"""
