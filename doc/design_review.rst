@@ -78,8 +78,8 @@ Findings
        mirror-input currents.
      - high
      - Bias flattened with a CTAT current to 1.3 times from 27 to 125 °C; a
-       3.7 µA budget at tt; a 'tool:' row with a hand check of the kit's
-       coefficients; a quiescent bench that defines the subtracted currents
+       3.7 µA budget at tt; a 'tool:' row with a check script that applies the
+       kit's coefficients; a quiescent bench that defines the subtracted currents
        and extrapolates to zero. *Visal architecture, sections Modulator,
        Simulation hazard: the resistor's temperature coefficient, and
        Budgets.*
@@ -175,7 +175,7 @@ The static-error row keeps its 3 mV limit over inputs from 0.05 to 1.75 V. Its
 bench applies no input above VDD − 50 mV, so at a 1.62 V supply the inputs from
 1.57 to 1.75 V, which lie above the supply, are not applied, and that part of
 the range is listed as unmet (``visal:unmet:static_error_above_vdd``). At 1.8 V
-and 1.98 V the whole range is applied. The linearity row keeps 0.2 to 1.6 V at
+and 1.98 V the whole range lies at or below VDD − 50 mV. The linearity row keeps 0.2 to 1.6 V at
 every corner, including 1.62 V, where the regulated replica of *Visal
 architecture, section V-to-I converter* is the design's attempt at it. Neither
 is covered yet (``modulator:spec:static_error``,

@@ -1,0 +1,39 @@
+# Visal build, sign-off and tests
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := signoff/primitives.toml signoff/modulator.toml
+
+.PHONY: all venv cells signoff pending test clean
+
+all: signoff pending
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e ".[test]"
+	touch $@
+
+venv: $(VENV)/installed
+
+# Draw every cell that a sign-off configuration lists
+cells: venv
+	$(PY) -m visal signoff/primitives.toml
+
+# Sign off every configuration; a run that ends in FAIL or ERROR exits non-zero
+signoff: cells
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+test: signoff pending
+	$(PY) -m pytest tests
+
+clean:
+	rm -rf build
