@@ -13,7 +13,7 @@ def listed_cells(config):
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
     cells = list(data.get("library", {}).get("cells", []))
-    cells += [entry["name"] for entry in data.get("cell", []) if "name" in entry]
+    cells += [entry["name"] for entry in data.get("cell", []) if "name" in entry and entry["name"] not in cells]
     if not cells:
         raise DrawError(f"{config} lists no cells")
     return cells
