@@ -7,6 +7,9 @@ import klayout.db as db
 from .. import magic, route, tech
 from ..cell import Cell
 from ..tech import DrawError
+from .ring import tap_ring
+
+RING_MARGIN = 300
 
 
 @dataclass
@@ -162,9 +165,14 @@ def _cap(cell, generated):
     if not bottom:
         raise DrawError(f"{cell.name}: no bottom plate met3 lies clear of the top plate")
     cell.pin("BOT", "met3", max(bottom, key=lambda box: box.area()))
+
+    # Substrate ring
+    metal = tap_ring(cell, cell.top.bbox().enlarged(RING_MARGIN, RING_MARGIN), "p")
+    cell.pin("B", "met1", db.Box(metal.left, metal.center().y - 115, metal.left + 230, metal.center().y + 115))
+
     params = generated.params
     cell.element("XC1", generated.kind.model, ("TOP", "BOT"), w=float(params["w"]), l=float(params["l"]))
-    cell.ports = ["TOP", "BOT"]
+    cell.ports = ["TOP", "BOT", "B"]
 
 
 def _res(cell, generated):
