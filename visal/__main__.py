@@ -10,10 +10,14 @@ from .tech import DrawError
 
 
 def listed_cells(config):
-    with open(config, "rb") as handle:
-        data = tomllib.load(handle)
-    cells = list(data.get("library", {}).get("cells", []))
-    cells += [entry["name"] for entry in data.get("cell", []) if "name" in entry and entry["name"] not in cells]
+    try:
+        with open(config, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise DrawError(f"{config}: {error}") from None
+    names = list(data.get("library", {}).get("cells", []))
+    names += [entry["name"] for entry in data.get("cell", []) if "name" in entry]
+    cells = list(dict.fromkeys(names))
     if not cells:
         raise DrawError(f"{config} lists no cells")
     return cells
@@ -29,7 +33,7 @@ def main(argv=None):
             start = time.monotonic()
             paths = catalog.build(name).write()
             print(f"[{number}/{len(cells)}] {name}: {paths['gds']} in {time.monotonic() - start:.1f} s", flush=True)
-    except (DrawError, OSError, tomllib.TOMLDecodeError) as error:
+    except (DrawError, OSError) as error:
         print(f"visal: {error}", file=sys.stderr)
         return 1
     return 0

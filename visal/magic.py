@@ -99,6 +99,10 @@ def _checked(name, params):
     for key, value in params.items():
         if key not in ("size", "guard") and value <= 0:
             raise DrawError(f"{name}: parameter {key} = {value} must be positive")
+        if key in ("w", "l") and abs(value * 100 - round(value * 100)) > 1e-6:
+            # The generator centres the device on Magic's 5 nm grid, so half a size must fall on it.
+            raise DrawError(f"{name}: parameter {key} = {value} is not a multiple of 0.01 um, "
+                            f"which the generator would round on its 5 nm grid")
     return kind, params, generator
 
 
@@ -122,6 +126,11 @@ def device(name, kit="sky130", **params):
     found = Device(kind, params, cell, folder)
     found.elements = parse_spice(found.spice.read_text())
     return found
+
+
+def discard(found):
+    """Remove a generated device from the cache, when the library refuses to use it."""
+    shutil.rmtree(found.folder, ignore_errors=True)
 
 
 def _generate(generator, params, cell, root):

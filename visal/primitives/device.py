@@ -96,6 +96,15 @@ def device_name(name, params):
 def device_cell(name, kit="sky130", **params):
     """One kit device with its tap ring, its terminals labelled, and its fingers joined."""
     generated = magic.device(name, kit=kit, **params)
+    # Drop a device that the library refuses, so nothing is cached for it
+    try:
+        return _wrapped(name, generated)
+    except DrawError:
+        magic.discard(generated)
+        raise
+
+
+def _wrapped(name, generated):
     kind = generated.kind
     cell = Cell(device_name(name, generated.params))
     cell.place(generated.read(cell.layout))

@@ -34,6 +34,16 @@ def interdigitated_pair(device, w, l, fingers=2, kit="sky130"):
     total = 2 * fingers + 2 * dummies
     generated = magic.device(device, kit=kit, w=w, l=l, nf=total, guard=0)
 
+    # Drop a row that the pair refuses, so nothing is cached for it
+    try:
+        return _drawn(generated, kind, w, l, fingers, dummies, total)
+    except DrawError:
+        magic.discard(generated)
+        raise
+
+
+def _drawn(generated, kind, w, l, fingers, dummies, total):
+    device = kind.name
     cell = Cell(pair_name(device, w, l, fingers))
     cell.place(generated.read(cell.layout))
     cell.notes = {"device": device, "w": w, "l": l, "fingers": fingers, "dummies_each_end": dummies,
