@@ -44,29 +44,22 @@ LABELS = {
 
 # Design rules in nm, from the kit's periphery rules
 RULES = {
-    "li_width": 170,
-    "li_space": 170,
     "licon": 170,
-    "licon_space": 170,
     "tap_licon_enclosure": 120,
     "implant_tap_enclosure": 125,
     "mcon": 170,
     "mcon_space": 190,
     "met1_mcon_enclosure": 30,
     "met1_mcon_enclosure_end": 60,
-    "met1_width": 140,
     "met1_area": 83000,
     "met1_space": 140,
     "via": 150,
-    "via_space": 170,
     "met1_via_enclosure": 55,
     "met1_via_enclosure_end": 85,
     "met2_via_enclosure": 55,
     "met2_via_enclosure_end": 85,
-    "met2_width": 140,
     "met2_space": 140,
     "nwell_tap_enclosure": 180,
-    "nwell_width": 840,
     "tap_width": 170,
 }
 
@@ -77,18 +70,17 @@ class DeviceKind:
 
     name: str
     cls: str  # mos, cap, res or bjt
-    terminals: tuple
     model: str
 
 
 DEVICES = {
-    "nfet_01v8": DeviceKind("nfet_01v8", "mos", ("D", "G", "S", "B"), "sky130_fd_pr__nfet_01v8"),
-    "nfet_01v8_lvt": DeviceKind("nfet_01v8_lvt", "mos", ("D", "G", "S", "B"), "sky130_fd_pr__nfet_01v8_lvt"),
-    "pfet_01v8": DeviceKind("pfet_01v8", "mos", ("D", "G", "S", "B"), "sky130_fd_pr__pfet_01v8"),
-    "pfet_01v8_lvt": DeviceKind("pfet_01v8_lvt", "mos", ("D", "G", "S", "B"), "sky130_fd_pr__pfet_01v8_lvt"),
-    "cap_mim_m3_1": DeviceKind("cap_mim_m3_1", "cap", ("TOP", "BOT"), "sky130_fd_pr__cap_mim_m3_1"),
-    "res_xhigh_po_0p69": DeviceKind("res_xhigh_po_0p69", "res", ("R1", "R2", "B"), "sky130_fd_pr__res_xhigh_po_0p69"),
-    "pnp_05v5": DeviceKind("pnp_05v5", "bjt", ("C", "B", "E"), "sky130_fd_pr__pnp_05v5"),
+    "nfet_01v8": DeviceKind("nfet_01v8", "mos", "sky130_fd_pr__nfet_01v8"),
+    "nfet_01v8_lvt": DeviceKind("nfet_01v8_lvt", "mos", "sky130_fd_pr__nfet_01v8_lvt"),
+    "pfet_01v8": DeviceKind("pfet_01v8", "mos", "sky130_fd_pr__pfet_01v8"),
+    "pfet_01v8_lvt": DeviceKind("pfet_01v8_lvt", "mos", "sky130_fd_pr__pfet_01v8_lvt"),
+    "cap_mim_m3_1": DeviceKind("cap_mim_m3_1", "cap", "sky130_fd_pr__cap_mim_m3_1"),
+    "res_xhigh_po_0p69": DeviceKind("res_xhigh_po_0p69", "res", "sky130_fd_pr__res_xhigh_po_0p69"),
+    "pnp_05v5": DeviceKind("pnp_05v5", "bjt", "sky130_fd_pr__pnp_05v5"),
 }
 
 # Emitter sizes that the kit draws for pnp_05v5
@@ -120,7 +112,3 @@ def device_kind(name):
         raise DrawError(f"unknown device {name}: the library draws {', '.join(DEVICES)}")
     return DEVICES[name]
 
-
-def nm(value_um):
-    """Microns to integer nm."""
-    return int(round(value_um * 1000))

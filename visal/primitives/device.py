@@ -7,7 +7,7 @@ import klayout.db as db
 from .. import magic, route, tech
 from ..cell import Cell
 from ..tech import DrawError
-from .ring import tap_ring
+from .ring import ring_pin, tap_ring
 
 RING_MARGIN = 300
 
@@ -177,7 +177,7 @@ def _cap(cell, generated):
 
     # Substrate ring
     metal = tap_ring(cell, cell.top.bbox().enlarged(RING_MARGIN, RING_MARGIN), "p")
-    cell.pin("B", "met1", db.Box(metal.left, metal.center().y - 115, metal.left + 230, metal.center().y + 115))
+    cell.pin("B", "met1", ring_pin(metal))
 
     params = generated.params
     cell.element("XC1", generated.kind.model, ("TOP", "BOT"), w=float(params["w"]), l=float(params["l"]))

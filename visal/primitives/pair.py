@@ -7,7 +7,7 @@ from ..cell import Cell
 from ..magic import number_word
 from ..tech import RULES, DrawError
 from .device import boxes, grow_pads, mos_row
-from .ring import tap_ring
+from .ring import WIDTH, ring_pin, tap_ring
 
 PORTS = ["DA", "DB", "GA", "GB", "S", "B"]
 STRAP = 260
@@ -101,11 +101,11 @@ def _drawn(generated, kind, w, l, fingers, dummies, total):
         if not found:
             raise DrawError(f"pair: no li on the dummy gate contact at {pad}")
         contact = found[0]
-        cell.add("li", db.Box(contact.left, contact.bottom, contact.right, inner.top + ring_width()))
+        cell.add("li", db.Box(contact.left, contact.bottom, contact.right, inner.top + WIDTH))
 
     for name in ("DA", "DB", "GA", "GB", "S"):
         cell.pin(name, "met2" if name in ("DA", "DB", "S") else "met1", straps[name])
-    cell.pin("B", "met1", db.Box(metal.left, metal.center().y - 115, metal.left + 230, metal.center().y + 115))
+    cell.pin("B", "met1", ring_pin(metal))
     cell.ports = list(PORTS)
 
     # Netlist, finger by finger
@@ -117,7 +117,3 @@ def _drawn(generated, kind, w, l, fingers, dummies, total):
         else:
             cell.element(f"XM{finger + 1}", kind.model, ("D" + who, "G" + who, "S", "B"), **size)
     return cell
-
-
-def ring_width():
-    return RULES["tap_width"]

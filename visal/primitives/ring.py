@@ -67,3 +67,10 @@ def tap_ring(cell, inner, well):
     if well == "n":
         cell.add("nwell", outer.enlarged(RULES["nwell_tap_enclosure"], RULES["nwell_tap_enclosure"]))
     return metal
+
+
+def ring_pin(metal):
+    """A box on the left side of a ring's met1, for its pin."""
+    half = MET1_WIDTH // 2
+    centre = metal.center().y
+    return db.Box(metal.left, centre - half, metal.left + MET1_WIDTH, centre + half)

@@ -30,7 +30,7 @@ Nothing under `build/` is committed. `make clean` removes it.
 
 `signoff` is the sign-off tool that the project needs. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
 
-The Python packages (klayout, numpy and pytest) come from PyPI into the venv. Every package the project needs is served there, so no substitute is used.
+The Python packages (klayout, and pytest for the tests) come from PyPI into the venv. Every package the project needs is served there, so no substitute is used.
 
 ## Device cells
 
@@ -76,12 +76,12 @@ A cell's name gives its parameters, so `python -m visal CONFIG` can draw every c
 
 ## Sign-off
 
-| Configuration | Judges | Verdict today |
+| Configuration | Judges | Verdict in CI |
 |---|---|---|
 | `signoff/primitives.toml` | The device cells and the pairs: DRC, LVS, extraction, and a bench on each pair at the modulator's five corners | `SIGNOFF PASS` |
 | `signoff/modulator.toml` | The modulator's specification (`signoff/modulator.limits.toml`, a copy of the locked file) | `SIGNOFF OPEN` |
 
-The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halves alike and report the difference of their drain currents on the extracted netlist with wire resistance. This systematic mismatch must stay within 0.5%. It comes from the straps alone, because the bench runs without mismatch.
+The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halves alike and report the difference of their drain currents on the extracted netlist with wire resistance. This systematic mismatch is held to the limit that `signoff/primitives.toml` sets. It comes from the straps alone, because the bench runs without device mismatch.
 
 `signoff/pending` holds every row, cell, primitive, view, study and fault of the plan that is not met or not built yet, each with its reason. Rows keyed `modulator:...` are read by sign-off, and rows keyed `visal:...` are the project's own. `doc/design_review.rst` answers each finding of the design review and names what covers it.
 
