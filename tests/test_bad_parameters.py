@@ -25,6 +25,8 @@ BAD = [
     pytest.param("pnp_05v5", {"size": "W1p00L1p00"}, ["size", "W1p00L1p00"], id="pnp-W1p00L1p00"),
     pytest.param("nfet_01v8", {"l": 0.15}, ["w", "missing"], id="mos-w-missing"),
     pytest.param("nfet_01v8", {"w": "wide", "l": 0.15}, ["w", "wide"], id="mos-w-not-a-number"),
+    pytest.param("nfet_01v8", {"w": 1, "l": 0.15, "size": "W0p68L0p68"}, ["size"], id="mos-unknown-parameter"),
+    pytest.param("pnp_05v5", {"size": "W0p68L0p68", "w": 1}, ["w"], id="pnp-unknown-parameter"),
 ]
 
 # device, parameters, the parameter at its limit

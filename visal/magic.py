@@ -62,6 +62,10 @@ def _checked(name, params):
     """Check what Python can check before Magic starts, and return the generator's parameters."""
     kind = tech.device_kind(name)
     params = dict(params)
+    allowed = {"mos": {"w", "l", "nf", "guard"}, "cap": {"w", "l"}, "res": {"l"}, "bjt": {"size"}}[kind.cls]
+    for key in params:
+        if key not in allowed:
+            raise DrawError(f"{name}: parameter {key} is not a parameter the library passes to the generator")
     for key, value in params.items():
         if key == "size":
             continue
@@ -92,8 +96,6 @@ def _checked(name, params):
         size = params.pop("size", tech.PNP_SIZES[0])
         if size not in tech.PNP_SIZES:
             raise DrawError(f"{name}: emitter size {size} is not drawn by the kit ({', '.join(tech.PNP_SIZES)})")
-        if params:
-            raise DrawError(f"{name}: parameter {', '.join(params)} is not a parameter of the fixed pnp cell")
         generator = f"{kind.model}_{size}"
         params = {"size": size}
     for key, value in params.items():
