@@ -28,9 +28,11 @@ signoff: cells
 		signoff run $$config || exit 1; \
 	done
 
+# An empty list is printed as such; a missing one stops the run
 pending:
+	@test -f signoff/pending
 	@echo "signoff/pending:"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending
+	@grep -v '^\s*\(#\|$$\)' signoff/pending || echo "(no open rows)"
 
 test: signoff pending
 	$(PY) -m pytest tests

@@ -4,10 +4,9 @@ import re
 
 from .primitives.device import device_cell
 from .primitives.pair import interdigitated_pair
-from .tech import DEVICES, PNP_SIZES, DrawError
+from .tech import PNP_SIZES, DrawError
 
 NUMBER = r"(\d+(?:p\d+)?)"
-DEVICE_NAMES = "|".join(sorted(DEVICES, key=len, reverse=True))
 PATTERNS = {
     "mos": re.compile(rf"dev_(?P<device>[np]fet_01v8(?:_lvt)?)_w{NUMBER}_l{NUMBER}_nf(\d+)"),
     "cap": re.compile(rf"dev_(?P<device>cap_mim_m3_1)_w{NUMBER}_l{NUMBER}"),
