@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/modulator.toml
 
-.PHONY: all venv cells signoff pending test clean
+.PHONY: all venv cells signoff pending test review-cases clean
 
 all: signoff pending
 
@@ -36,6 +36,10 @@ pending:
 
 test: signoff pending
 	$(PY) -m pytest tests
+
+# Single-device runs of the review cases, outside sign-off
+review-cases:
+	$(PYTHON) scripts/review_cases.py benches/review
 
 clean:
 	rm -rf build

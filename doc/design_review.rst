@@ -2,14 +2,18 @@
 Design review table
 =====================
 
-This table answers the findings of *Design review of the first plan*. Each
-row gives a finding's failing case, its severity, the fix made to the plan (with
-the section of *Visal architecture* that holds it), and the test or run that
-covers it.
+These tables answer the findings of *Design review of the first plan*, both
+its first part and its part *Second review: the V-to-I converter and
+start-up*. Each row gives a finding's failing case, its severity, the fix made
+to the plan (with the section of *Visal architecture* that holds it), and the
+test or run that covers it.
 
 No finding is covered yet. The device cells and the interdigitated pair, which
 are the only parts built so far, cover none of them, and none of the covering
-benches, studies, scripts or faults exists. Where a row says *not yet covered*,
+benches, studies, scripts or faults exists. The single-device runs of
+``make review-cases`` (decks in ``benches/review``) show two cases of the
+second review on the plan they were found on. They measure no part of the new
+design. Where a row says *not yet covered*,
 it names the rows of the open-items list (``signoff/pending``) that track what
 will cover it. Rows keyed ``modulator:spec:ROW`` are specification rows that
 ``signoff run signoff/modulator.toml`` judges; rows keyed ``visal:...`` are the
@@ -37,7 +41,9 @@ Findings
      - high
      - Replica drains held at the buffer output by an auxiliary amplifier and
        a cascode; cascoded discharge mirror; idle-device minimum current of
-       20 nA or less. *Visal architecture, section V-to-I converter.*
+       20 nA or less. The second review withdrew the regulated replica in
+       favour of the copy loop of finding 9. *Visal architecture, section
+       V-to-I converter.*
      - Not yet covered. Current-copy bench at tt and 1.62 V before layout
        (``visal:study:current_copy``); linearity and formula rows
        (``modulator:spec:linearity``, ``modulator:spec:formula_match``).
@@ -138,6 +144,124 @@ Findings
        large units, optionally over the resistor strings. *Visal architecture,
        sections Primitives, Modulator and Budgets.*
      - Not yet covered. Area row (``modulator:spec:area``).
+
+Second review
+=============
+
+Findings 9 to 11 are also the three cases that a second reading of the plan
+filed against the project. Each was run as the shortest simulation that shows
+it, where a part exists to run it on. The V-to-I converter and the bias
+generator are not built, so findings 9 and 10 were run on single
+pfet_01v8_lvt devices standing for the withdrawn design's output PMOS and its
+replica, and finding 11 could not be run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 28 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - **At 1.62 V the copy rests on millivolts of amplifier offset.** At
+       VDD = 1.62 V and VIN1 = 1.6 V the output PMOS and its replica carry
+       0.8 µA with 20 mV across them, so each millivolt of auxiliary-amplifier
+       offset moves the copy by 3 to 5 %, and a 3 mV offset by 9 to 15 %
+       against the 2 % linearity limit. No row runs linearity with mismatch.
+       Held: in ``make review-cases`` (``triode_copy_ss_cold.sp`` and
+       ``triode_copy_ff_hot.sp``, run on 2026-12-21) a pfet_01v8_lvt of
+       W/L = 2/1 or 10/1 at 0.8 µA and 20 mV moves by 4.3 to 4.9 % per mV at
+       ss_cold and ff_hot.
+     - high
+     - The copy comes from a copy loop that forces the string's midpoint
+       VIN/2 across RC = R/2 through a cascoded PMOS M1, copied by a matched
+       cascoded M2, never from the buffer's output stage; linearity with 30
+       mismatch samples at 1.62 V. *Visal architecture, section V-to-I
+       converter.*
+     - Not built yet. Current-copy bench at ss_cold and ff_hot
+       (``visal:study:current_copy``); linearity row
+       (``modulator:spec:linearity``); linearity with mismatch at 1.62 V
+       (``visal:study:linearity_mismatch_1v62``); the loop itself
+       (``visal:block:vtoi:copy_loop``).
+   * - 10
+     - **The regulated cascode can't correct the copy at low VIN.** At tt,
+       1.8 V and VIN1 = 0.2 V the output PMOS has 1.6 V across it, while the
+       replica's drain can't go below the timing node (0.6 to 1.0 V). T_LOW
+       follows the relative error, and its 0.5 % budget is 0.5 nA of 100 nA.
+       Held: in ``make review-cases`` (``copy_vds_tt.sp``, run on 2026-12-21)
+       a pfet_01v8_lvt set for 100 nA at 1.6 V carries 3.6 to 7.4 % less at
+       1.2 and 0.8 V with L = 4 µm, and 12.5 to 28.8 % less with L = 1 µm.
+     - high
+     - The copied device and its copy are cascoded alike, so that their
+       drains match at every VIN. *Visal architecture, section V-to-I
+       converter.*
+     - Not built yet. Current-copy bench at tt from 0.2 V
+       (``visal:study:current_copy``); formula row at tt
+       (``modulator:spec:formula_match``).
+   * - 11
+     - **No bench starts the circuit.** A beta multiplier has a stable state
+       at zero current, and PD and a supply ramp both put it there. Every
+       bench may start from the running operating point, so a start-up
+       circuit too weak at ss, −40 °C and 1.62 V passes every row. Not run:
+       the bias generator is not drawn, and the case needs it.
+     - high
+     - A startup bench at all five corners ramps VDD from zero, then asserts
+       and releases PD, and requires the third LOW and HIGH times within 1 %.
+       *Visal architecture, sections Modulator and Verification.*
+     - Not built yet. The project's own row ``startup`` of
+       ``signoff/modulator.toml`` (1 %), listed open as
+       ``modulator:spec:startup``; its bench (``visal:bench:startup``); the
+       bias generator (``visal:block:bias:schematic``).
+   * - 12
+     - **The copy loop oscillates.** With a gain of 9 to 20 after the
+       amplifier and a pole at RC with 50 to 100 fF, its phase margin without
+       compensation is 8 to 19°.
+     - high
+     - A pfet_01v8 gate capacitor of 2 to 4 pF at the M1 and M2 gates,
+       returned to VDD; the copy loop probed at 0.2 and 1.6 V at every
+       corner. *Visal architecture, section V-to-I converter.*
+     - Not yet covered. Loop bench, the lower of the two loops' margins
+       (``modulator:spec:phase_margin``, ``visal:bench:loop``); the capacitor
+       (``visal:block:vtoi:compensation``).
+   * - 13
+     - **The auxiliary amplifier's range fails at the hot corners.** At
+       fs_hot_high and VIN1 = 0.2 V a pfet_01v8_lvt pair's source sits at
+       0.25 V, below its load's 0.38 V; at ss_cold and VIN1 = 1.6 V the tail
+       has 0.14 V.
+     - medium
+     - Complementary inputs into a folded cascode, a pfet_01v8 pair for the
+       low end and an nfet_01v8_lvt pair for the high end, with headroom
+       printed at VM = 0.1 and 0.8 V. *Visal architecture, section V-to-I
+       converter.*
+     - Not yet covered. Sizing script's headroom check
+       (``visal:library:sizing``); current-copy bench at fs_hot_high and
+       ff_hot (``visal:study:current_copy``); the amplifier
+       (``visal:block:vtoi:aux_amplifier``).
+   * - 14
+     - **Steering the discharge copy starves its mirror.** The mirror's gate
+       falls by 0.2 to 0.3 V in each LOW phase and recharges at the start of
+       HIGH, which loses 0.85 to 1.7 % of T_HIGH.
+     - medium
+     - The mirror stays fed and only the outputs are steered, to a dump node
+       that sources and sinks. *Visal architecture, section V-to-I
+       converter.*
+     - Not yet covered. Formula and crosstalk rows
+       (``modulator:spec:formula_match``, ``visal:bench:crosstalk``); the
+       steering (``visal:block:vtoi:output_steering``).
+   * - 15
+     - **The startup bench can misjudge the copy loop.** With the
+       compensation capacitor to ground, M2 delivers about 30 times VIN/R for
+       the first phases after a ramp, and a wrong state that persists gives
+       the same periods early and late.
+     - medium
+     - The capacitor returned to VDD, M1 and M2 held off until the bias is
+       up, and the periods also compared with a run started at the DC
+       operating point. *Visal architecture, sections V-to-I converter and
+       Modulator.*
+     - Not yet covered. The ``startup`` row (``modulator:spec:startup``,
+       ``visal:bench:startup``).
 
 Notes that close with little margin
 ===================================

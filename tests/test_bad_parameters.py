@@ -10,6 +10,7 @@ from visal.tech import DrawError
 
 # The kit's limits, from its Magic script: nfet_01v8 w 0.42 and l 0.15 at least, pfet_01v8_lvt l 0.35,
 # cap_mim_m3_1 w from 2 to 30, res_xhigh_po_0p69 l 0.5, and pnp_05v5 only as W0p68L0p68 and W3p40L3p40.
+# The library's own limit on res_xhigh_po_0p69 is l 0.51, where Magic's DRC deck passes the body.
 # Each case: device, parameters, words that the message must hold
 BAD = [
     pytest.param("nfet_01v8", {"w": 0.41, "l": 0.5}, ["w", "0.41"], id="nfet_01v8-w0.41"),
@@ -22,6 +23,7 @@ BAD = [
     pytest.param("cap_mim_m3_1", {"w": 1.99, "l": 2}, ["w", "1.99"], id="cap-w1.99"),
     pytest.param("cap_mim_m3_1", {"w": 30.01, "l": 2}, ["w", "30.01"], id="cap-w30.01"),
     pytest.param("res_xhigh_po_0p69", {"l": 0.49}, ["l", "0.49"], id="res-l0.49"),
+    pytest.param("res_xhigh_po_0p69", {"l": 0.5}, ["l", "0.5", "0.51", "P+ poly.1a"], id="res-l0.5"),
     pytest.param("pnp_05v5", {"size": "W1p00L1p00"}, ["size", "W1p00L1p00"], id="pnp-W1p00L1p00"),
     pytest.param("nfet_01v8", {"l": 0.15}, ["w", "missing"], id="mos-w-missing"),
     pytest.param("nfet_01v8", {"w": "wide", "l": 0.15}, ["w", "wide"], id="mos-w-not-a-number"),
@@ -36,7 +38,7 @@ GOOD = [
     pytest.param("pfet_01v8_lvt", {"w": 1, "l": 0.35}, "l", id="pfet_01v8_lvt-l0.35"),
     pytest.param("cap_mim_m3_1", {"w": 2, "l": 3}, "w", id="cap-w2"),
     pytest.param("cap_mim_m3_1", {"w": 30, "l": 2}, "w", id="cap-w30"),
-    pytest.param("res_xhigh_po_0p69", {"l": 0.5}, "l", id="res-l0.5"),
+    pytest.param("res_xhigh_po_0p69", {"l": 0.51}, "l", id="res-l0.51"),
 ]
 
 

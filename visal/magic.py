@@ -105,6 +105,9 @@ def _checked(name, params):
             # The generator centres the device on Magic's 5 nm grid, so half a size must fall on it.
             raise DrawError(f"{name}: parameter {key} = {value} is not a multiple of 0.01 um, "
                             f"which the generator would round on its 5 nm grid")
+        smallest, rule = tech.MINIMUM.get((name, key), (None, None))
+        if smallest is not None and value < smallest - 1e-9:
+            raise DrawError(f"{name}: parameter {key} = {value} is below the library's limit of {smallest:g} um: {rule}")
     return kind, params, generator
 
 

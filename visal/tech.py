@@ -86,6 +86,12 @@ DEVICES = {
 # Emitter sizes that the kit draws for pnp_05v5
 PNP_SIZES = ("W0p68L0p68", "W3p40L3p40")
 
+# Smallest sizes in um where the library is stricter than the generator's check, with the rule behind each
+MINIMUM = {
+    ("res_xhigh_po_0p69", "l"): (0.51, "Magic's DRC deck takes 0.08 um of contact surround (licon.8a) off each "
+                                       "end of the body, and what is left must be at least 0.35 um (P+ poly.1a)"),
+}
+
 
 def check_kit(kit):
     """Stop unless the kit is one the library serves and it lies under PDK_ROOT."""

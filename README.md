@@ -13,6 +13,8 @@ On a fresh machine with the tools below, two commands do everything:
 | `make` | Installs the Python packages into `.venv`, draws every layout and netlist from source, signs off each configuration and prints the pending list |
 | `make test` | Does the same, then runs the tests (pytest). CI runs this through `.ci/run` |
 
+`make review-cases` runs the single-device decks of the design review's cases (below) and prints their figures. It is a study outside sign-off and CI.
+
 Nothing under `build/` is committed. `make clean` removes it.
 
 ## Tools
@@ -34,7 +36,7 @@ The Python packages (klayout, and pytest for the tests) come from PyPI into the 
 
 ## Device cells
 
-`visal.magic.device()` runs `visal/tcl/device.tcl` in Magic for one kit device and one parameter set. The script merges the request into the generator's defaults and lets the generator's own check judge it. If the check would change a parameter, for example a width below the kit minimum, the run stops with an error that names the parameter, and nothing is drawn or cached. Parameters that Python can judge before Magic starts (an unknown device, zero fingers, a kit other than sky130) stop there in the same way. A device that is drawn is cached under `build/devices/CELL/` with Magic's extracted netlist beside its GDS.
+`visal.magic.device()` runs `visal/tcl/device.tcl` in Magic for one kit device and one parameter set. The script merges the request into the generator's defaults and lets the generator's own check judge it. If the check would change a parameter, for example a width below the kit minimum, the run stops with an error that names the parameter, and nothing is drawn or cached. Parameters that Python can judge before Magic starts (an unknown device, zero fingers, a kit other than sky130, a size below one of the library's own limits) stop there in the same way. A device that is drawn is cached under `build/devices/CELL/` with Magic's extracted netlist beside its GDS.
 
 `visal.primitives.device.device_cell()` wraps one generated device as a standalone cell and labels its terminals on metal.
 
@@ -42,10 +44,24 @@ The Python packages (klayout, and pytest for the tests) come from PyPI into the 
 |---|---|---|---|
 | nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt | `w`, `l` (um, per finger), `nf` | D G S B | The generator's tap ring is B. With `nf` above 1 the gate pads are joined in met1, and the sources and drains by two met2 straps |
 | cap_mim_m3_1 | `w`, `l` (um) | TOP BOT B | TOP on met4, BOT on met3. A p-tap ring drawn by the library ties the substrate below the plates to B |
-| res_xhigh_po_0p69 | `l` (um) | R1 R2 B | The generator's tap ring is B |
+| res_xhigh_po_0p69 | `l` (um), 0.51 or more | R1 R2 B | The generator's tap ring is B |
 | pnp_05v5 | `size` (W0p68L0p68 or W3p40L3p40) | C B E | The kit's fixed cell, placed by the generator |
 
-Two limits are the library's own rather than the generator's. A MOS cell with several fingers needs a gate contact on the same side of every finger, which the generator gives only for longer channels. Its two met2 straps also need a width of at least 0.72 um.
+## Size limits
+
+Each device and primitive is drawn down to the smallest sizes below. Every one of these smallest cells is in the grid of `signoff/primitives.toml`, so each landing proves them clean in DRC, LVS and extraction. A request one step past a limit stops with an error that names the parameter, and nothing is cached for it.
+
+| Cell | Smallest accepted (um) | Set by |
+|---|---|---|
+| nfet_01v8, nfet_01v8_lvt, pfet_01v8, one finger | `w` 0.42, `l` 0.15 | the generator's check, from diff/tap.2 (transistor width) and poly.1a (poly width) |
+| pfet_01v8_lvt, one finger | `w` 0.42, `l` 0.35 | the generator's check, from diff/tap.2 and poly.1b (LVT PMOS gate length) |
+| MOS with `nf` of 2 or more | `w` 0.72, `l` 0.26 (0.35 for pfet_01v8_lvt) | the library: two met2 straps with their via1 pads must fit over the diffusion, and the fingers are joined along one side, where the generator puts every gate contact only from `l` = 0.26 |
+| cap_mim_m3_1 | `w` and `l` 2, at most 30 | the generator's check |
+| res_xhigh_po_0p69 | `l` 0.51 | the library: Magic's DRC deck takes the 0.08 um contact surround (licon.8a) off each end of the body, and what is left must be at least 0.35 um (P+ poly.1a) |
+| pnp_05v5 | W0p68L0p68 or W3p40L3p40 | the kit's two fixed cells |
+| Interdigitated pair | `w` 1.12, `l` 0.26 (0.35 for pfet_01v8_lvt), 2 fingers | the library: three met2 straps must fit over the diffusion, and both gate straps need a contact on each side of every finger |
+
+The generator itself accepts res_xhigh_po_0p69 from `l` = 0.50, but that cell fails Magic's DRC (P+ poly.1a) while passing the KLayout deck, so the library refuses it before Magic starts.
 
 ## Interdigitated pair
 
@@ -78,12 +94,14 @@ A cell's name gives its parameters, so `python -m visal CONFIG` can draw every c
 
 | Configuration | Judges | Verdict in CI |
 |---|---|---|
-| `signoff/primitives.toml` | The device cells and the pairs: DRC, LVS, extraction, and a bench on each pair at the modulator's five corners | `SIGNOFF PASS` |
+| `signoff/primitives.toml` | The device cells and the pairs, each at its smallest accepted size and at larger ones: DRC, LVS, extraction, and a bench on two pairs at the modulator's five corners | `SIGNOFF PASS` |
 | `signoff/modulator.toml` | The modulator's specification (`signoff/modulator.limits.toml`, a copy of the locked file) | `SIGNOFF OPEN` |
 
 The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halves alike and report the difference of their drain currents on the extracted netlist with wire resistance. This systematic mismatch is held to the limit that `signoff/primitives.toml` sets. It comes from the straps alone, because the bench runs without device mismatch.
 
-`signoff/pending` holds every row, cell, primitive, view, study and fault of the plan that is not met or not built yet, each with its reason. Rows keyed `modulator:...` are read by sign-off, and rows keyed `visal:...` are the project's own. `doc/design_review.rst` answers each finding of the design review and names what covers it.
+`signoff/modulator.toml` also holds the project's own row `startup` (1%). Its bench ramps VDD from zero, then asserts and releases PD, because a beta multiplier can rest at zero current. The bench is not written yet, so the row is open.
+
+`signoff/pending` holds every row, cell, primitive, view, study and fault of the plan that is not met or not built yet, each with its reason. Rows keyed `modulator:...` are read by sign-off, and rows keyed `visal:...` are the project's own. `doc/design_review.rst` answers each finding of the design review and names what covers it. Two findings of its second part were shown on single devices by `make review-cases` (decks in `benches/review`, figures read by `scripts/review_cases.py`).
 
 ## Repository layout
 
@@ -92,7 +110,8 @@ The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halv
 | `visal/` | The library: kit layers and rules (`tech.py`), Magic device generation (`magic.py`), cells and pins (`cell.py`), straps and vias (`route.py`), cells by name (`catalog.py`) |
 | `visal/tcl/` | The Magic script that drives the kit's device generators |
 | `visal/primitives/` | Device cells, tap rings and the interdigitated pair |
-| `benches/` | ngspice decks for sign-off |
+| `benches/` | ngspice decks for sign-off, and `benches/review` for the review cases |
+| `scripts/` | The runner of the review-case decks |
 | `signoff/` | Sign-off configurations, the locked limits copy and `pending` |
 | `tests/` | pytest suites, with `tests/cases/` for inputs written here |
 | `doc/` | The design review table |
