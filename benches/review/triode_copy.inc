@@ -1,6 +1,6 @@
-* Output PMOS in triode: copy error per mV of drain voltage
-* Included by a corner deck that loads the models and sets the temperature.
-* Each device's source sits at 1.62 V and its drain 20 mV below, with the gate set for 0.8 uA.
+* Output PMOS in triode
+
+* Two widths, each source at 1.62 V and drain 20 mV below; the corner deck loads the models
 vs s 0 1.62
 vd d 0 1.60
 vg1 g1 0 1.62
