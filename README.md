@@ -55,7 +55,7 @@ Each device and primitive is drawn down to the smallest sizes below. Every one o
 |---|---|---|
 | nfet_01v8, nfet_01v8_lvt, pfet_01v8, one finger | `w` 0.42, `l` 0.15 | the generator's check, from diff/tap.2 (transistor width) and poly.1a (poly width) |
 | pfet_01v8_lvt, one finger | `w` 0.42, `l` 0.35 | the generator's check, from diff/tap.2 and poly.1b (LVT PMOS gate length) |
-| MOS with `nf` of 2 or more | `w` 0.72, `l` 0.26 (0.35 for pfet_01v8_lvt) | the library: two met2 straps with their via1 pads must fit over the diffusion, and the fingers are joined along one side, where the generator puts every gate contact only from `l` = 0.26 |
+| MOS with `nf` of 2 or more | `w` 0.72, `l` 0.26 (0.35 for pfet_01v8_lvt) | the library: two met2 straps with their via1 pads must fit over the diffusion, and the fingers are joined along one side, which needs a gate contact on that side of every finger. The generator draws them so from `l` = 0.26 |
 | cap_mim_m3_1 | `w` and `l` 2, at most 30 | the generator's check |
 | res_xhigh_po_0p69 | `l` 0.51 | the library: Magic's DRC deck takes the 0.08 um contact surround (licon.8a) off each end of the body, and what is left must be at least 0.35 um (P+ poly.1a) |
 | pnp_05v5 | W0p68L0p68 or W3p40L3p40 | the kit's two fixed cells |
