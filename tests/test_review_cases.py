@@ -39,6 +39,7 @@ def test_triode_copy_against_hand_calculation(stand_in, deck):
     assert found["copy_pct_per_mv_w2"] == pytest.approx(5.0, rel=1e-3)
     assert found["copy_pct_per_mv_w10"] == pytest.approx(5.0, rel=1e-3)
     assert found["id_w2_ua"] == pytest.approx(0.8, rel=1e-3)
+    assert found["id_w10_ua"] == pytest.approx(0.8, rel=1e-3)
     # VSG = sqrt(I / (k W/L VSD)) = sqrt(0.8u / (3e-5 * W * 0.02))
     assert found["vsg_w2_v"] == pytest.approx(0.8165, rel=1e-3)
     assert found["vsg_w10_v"] == pytest.approx(0.3651, rel=1e-3)

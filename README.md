@@ -44,7 +44,7 @@ The Python packages (klayout, and pytest for the tests) come from PyPI into the 
 |---|---|---|---|
 | nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt | `w`, `l` (um, per finger), `nf` | D G S B | The generator's tap ring is B. With `nf` above 1 the gate pads are joined in met1, and the sources and drains by two met2 straps |
 | cap_mim_m3_1 | `w`, `l` (um) | TOP BOT B | TOP on met4, BOT on met3. A p-tap ring drawn by the library ties the substrate below the plates to B |
-| res_xhigh_po_0p69 | `l` (um), 0.51 or more | R1 R2 B | The generator's tap ring is B |
+| res_xhigh_po_0p69 | `l` (um) | R1 R2 B | The generator's tap ring is B |
 | pnp_05v5 | `size` (W0p68L0p68 or W3p40L3p40) | C B E | The kit's fixed cell, placed by the generator |
 
 ## Size limits
