@@ -4,6 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/modulator.toml
+JOBS ?= $(shell nproc)
 
 .PHONY: all venv cells signoff pending test review-cases clean
 
@@ -17,16 +18,20 @@ $(VENV)/installed: pyproject.toml
 
 venv: $(VENV)/installed
 
-# Draw every cell that a sign-off configuration lists
+# Draw every cell that a sign-off configuration lists, one process a cell
 cells: venv
-	$(PY) -m visal signoff/primitives.toml
+	$(PY) -m visal signoff/primitives.toml --jobs $(JOBS)
+	$(PY) -m visal signoff/rings.toml --jobs $(JOBS)
 
-# Sign off every configuration; a run that ends in FAIL or ERROR exits non-zero
+# Sign off every configuration; a run that ends in FAIL or ERROR exits non-zero.
+# The empty guard rings get DRC and extraction only, because signoff's LVS refuses a cell with no device.
 signoff: cells
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@echo "signoff run signoff/rings.toml --only drc,pex"
+	signoff run signoff/rings.toml --only drc,pex
 
 # An empty list is printed as such; a missing one stops the run
 pending:

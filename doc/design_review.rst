@@ -8,9 +8,10 @@ start-up*. Each row gives a finding's failing case, its severity, the fix made
 to the plan (with the section of *Visal architecture* that holds it), and the
 test or run that covers it.
 
-No finding is covered yet. The device cells and the interdigitated pair, which
-are the only parts built so far, cover none of them, and none of the covering
-benches, studies, scripts or faults exists. The single-device runs of
+No finding is covered yet. The device cells and the primitives, which are the
+only parts built so far, cover none of them, and none of the covering benches,
+studies, scripts or faults exists. Two rows note what the primitives now offer
+towards a fix. The single-device runs of
 ``make review-cases`` (decks in ``benches/review``) show two cases of the
 second review on the plan they were found on. They measure no part of the new
 design. Where a row says *not yet covered*,
@@ -122,7 +123,10 @@ Findings
        (must fail), metal-only cut (must pass)
        (``visal:library:geometry_checker``); two fault entries
        (``visal:fault:dummy_deleted``,
-       ``visal:fault:guard_ring_segment_deleted``).
+       ``visal:fault:guard_ring_segment_deleted``). Every matched primitive
+       (the pairs, the mirror, the MiM array, the resistor string and the PNP
+       array) now draws its dummies and a closed tap ring, which the checker
+       will judge, but nothing checks them yet.
    * - 7
      - **No headroom above the PMOS output gate at 125 °C.** The lvt output
        PMOS needs only 0.17 to 0.26 V of VSG at 100 nA at fs and ff, 125 °C,
@@ -143,7 +147,13 @@ Findings
      - A dummy ring only where a ratio matters; the timing capacitor as five
        large units, optionally over the resistor strings. *Visal architecture,
        sections Primitives, Modulator and Budgets.*
-     - Not yet covered. Area row (``modulator:spec:area``).
+     - Not yet covered. Area row (``modulator:spec:area``). The MiM array
+       primitive draws its dummy ring only when asked. Five 30 by 30 µm units
+       without a ring (``mim_w30_l30_g5_d0``, 9.1 pF from the kit's 2 fF/µm² and
+       0.19 fF/µm) take 6,580 µm²,
+       and the 1:2:4 array of 5 by 5 µm units with its ring
+       (``mim_w5_l5_g1x2x4_d1``) takes 1,548 µm², both from the area figures of
+       ``signoff run signoff/primitives.toml`` on 2026-12-21.
 
 Second review
 =============

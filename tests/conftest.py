@@ -54,3 +54,42 @@ def draw_pair(build):
         return made[key]
 
     return draw_pair
+
+
+@pytest.fixture(scope="session")
+def draw_cell(build):
+    """draw_cell(name): a cell of the catalog drawn and written once a session, with its layout read back."""
+    from gds import read
+
+    from visal import catalog
+
+    made = {}
+
+    def draw_cell(name):
+        if name not in made:
+            cell = catalog.build(name)
+            paths = cell.write()
+            layout, top = read(paths["gds"])
+            made[name] = SimpleNamespace(cell=cell, paths=paths, layout=layout, top=top,
+                                         elements=magic.parse_spice(paths["spice"].read_text()))
+        return made[name]
+
+    return draw_cell
+
+
+@pytest.fixture
+def refused(build):
+    """refused(draw, word): draw() stops with a DrawError that names word, and nothing new is cached."""
+    import re
+
+    from visal.tech import DrawError
+
+    def refused(draw, word):
+        before = set((build / "devices").rglob("*"))
+        with pytest.raises(DrawError) as error:
+            draw()
+        print(error.value, flush=True)
+        assert re.search(rf"\b{word}\b", str(error.value)), str(error.value)
+        assert set((build / "devices").rglob("*")) == before
+
+    return refused

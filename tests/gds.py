@@ -44,3 +44,58 @@ def subckt_ports(text):
         if words and words[0].lower() == ".subckt":
             return words[2:]
     raise AssertionError("no .subckt line")
+
+
+# Conductors and the cuts that join them, bottom up
+STACK = [("diff", "licon", "li"), ("tap", "licon", "li"), ("poly", "licon", "li"), ("li", "mcon", "met1"),
+         ("met1", "via", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
+
+
+class Nets:
+    """Connectivity of a written layout, with nets named by their labels."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.layers = {}
+        for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"):
+            self.layers[name] = self.l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
+            self.l2n.connect(self.layers[name])
+        # A channel splits diffusion into source and drain, so diffusion is traced without the gate
+        self.layers["sd"] = self.layers["diff"] - self.layers["poly"]
+        self.l2n.connect(self.layers["sd"])
+        for lower, cut, upper in STACK:
+            lower = "sd" if lower == "diff" else lower
+            self.l2n.connect(self.layers[lower], self.layers[cut])
+            self.l2n.connect(self.layers[cut], self.layers[upper])
+        for conductor, spec in tech.LABELS.items():
+            text = self.l2n.make_text_layer(layout.layer(*spec), f"{conductor}_label")
+            self.l2n.connect(self.layers[conductor], text)
+        self.l2n.extract_netlist()
+
+    def name(self, layer, point):
+        """The label of the net on layer at point, '?' for an unlabelled net, None for nothing there."""
+        net = self.l2n.probe_net(self.layers[layer], point)
+        if net is None:
+            return None
+        return net.name or "?"
+
+
+def fingers(layout, top):
+    """Each channel's gate net, rows from the bottom and fingers from the left: [[net, ...], ...]."""
+    nets = Nets(layout, top)
+    channels = region(layout, top, "poly") & region(layout, top, "diff")
+    rows = {}
+    for box in boxes(channels):
+        rows.setdefault(box.center().y, []).append(nets.name("poly", box.center()))
+    return [rows[y] for y in sorted(rows)]
+
+
+def columns(layout, top):
+    """Each source-drain piece's net, rows from the bottom and pieces from the left."""
+    nets = Nets(layout, top)
+    pieces = region(layout, top, "diff") - region(layout, top, "poly")
+    rows = {}
+    for box in boxes(pieces):
+        rows.setdefault(box.center().y, []).append(nets.name("sd", box.center()))
+    return [rows[y] for y in sorted(rows)]

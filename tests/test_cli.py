@@ -43,3 +43,25 @@ def test_each_listed_cell_is_built_once(capsys, config):
     assert main([str(CASES / config)]) == 0
     built = capsys.readouterr().out.splitlines()
     assert len(built) == 1, built
+
+
+def test_cells_are_drawn_in_parallel_jobs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("VISAL_BUILD", str(tmp_path))
+    assert main([str(CASES / "three_cells.toml"), "--jobs", "2"]) == 0
+    built = capsys.readouterr().out.splitlines()
+    assert sorted(line.split()[1] for line in built) == sorted(
+        ["dev_res_xhigh_po_0p69_l2p5:", "dev_res_xhigh_po_0p69_l3:", "dev_cap_mim_m3_1_w2_l2:"])
+    for name in ("dev_res_xhigh_po_0p69_l2p5", "dev_res_xhigh_po_0p69_l3", "dev_cap_mim_m3_1_w2_l2"):
+        assert (tmp_path / "gds" / f"{name}.gds").stat().st_size > 0, name
+
+
+@pytest.mark.parametrize("jobs", ["1", "2"])
+def test_a_refused_cell_fails_the_run_in_either_mode(tmp_path, monkeypatch, capsys, jobs):
+    monkeypatch.setenv("VISAL_BUILD", str(tmp_path))
+    assert main([str(CASES / "two_cells_one_refused.toml"), "--jobs", jobs]) == 1
+    assert "0.51" in capsys.readouterr().err
+
+
+def test_zero_jobs_fail(capsys):
+    assert main([str(CASES / "one_cell.toml"), "--jobs", "0"]) == 1
+    assert "--jobs" in capsys.readouterr().err

@@ -62,7 +62,7 @@ def _checked(name, params):
     """Check what Python can check before Magic starts, and return the generator's parameters."""
     kind = tech.device_kind(name)
     params = dict(params)
-    allowed = {"mos": {"w", "l", "nf", "guard"}, "cap": {"w", "l"}, "res": {"l"}, "bjt": {"size"}}[kind.cls]
+    allowed = {"mos": {"w", "l", "nf", "guard"}, "cap": {"w", "l"}, "res": {"l", "guard"}, "bjt": {"size"}}[kind.cls]
     for key in params:
         if key not in allowed:
             raise DrawError(f"{name}: parameter {key} is not a parameter the library passes to the generator")
@@ -79,9 +79,6 @@ def _checked(name, params):
         if fingers != int(fingers) or fingers < 1:
             raise DrawError(f"{name}: fingers nf = {fingers} cannot be drawn: nf must be a whole number of at least 1")
         params["nf"] = int(fingers)
-        params.setdefault("guard", 1)
-        if params["guard"] not in (0, 1):
-            raise DrawError(f"{name}: guard = {params['guard']} must be 0 or 1")
         generator = kind.model
     elif kind.cls == "cap":
         for key in ("w", "l"):
@@ -98,6 +95,10 @@ def _checked(name, params):
             raise DrawError(f"{name}: emitter size {size} is not drawn by the kit ({', '.join(tech.PNP_SIZES)})")
         generator = f"{kind.model}_{size}"
         params = {"size": size}
+    if kind.cls in ("mos", "res"):
+        params.setdefault("guard", 1)
+        if params["guard"] not in (0, 1):
+            raise DrawError(f"{name}: guard = {params['guard']} must be 0 or 1")
     for key, value in params.items():
         if key not in ("size", "guard") and value <= 0:
             raise DrawError(f"{name}: parameter {key} = {value} must be positive")

@@ -10,11 +10,16 @@ VIA_PAD_X = RULES["via"] + 2 * RULES["met1_via_enclosure"]
 VIA_PAD_Y = RULES["via"] + 2 * RULES["met1_via_enclosure_end"]
 
 
+def _cut(cell, cut, pad, pad_x, pad_y, x, y):
+    """A square cut centred at (x, y) with its pad on the layer below."""
+    half = RULES[cut] // 2
+    cell.add(cut, db.Box(x - half, y - half, x + half, y + half))
+    cell.add(pad, db.Box(x - pad_x // 2, y - pad_y // 2, x + pad_x // 2, y + pad_y // 2))
+
+
 def via1(cell, x, y):
     """A via from met1 to met2 centred at (x, y), with its met1 pad; met2 comes from the strap."""
-    half = RULES["via"] // 2
-    cell.add("via", db.Box(x - half, y - half, x + half, y + half))
-    cell.add("met1", db.Box(x - VIA_PAD_X // 2, y - VIA_PAD_Y // 2, x + VIA_PAD_X // 2, y + VIA_PAD_Y // 2))
+    _cut(cell, "via", "met1", VIA_PAD_X, VIA_PAD_Y, x, y)
 
 
 def strap(cell, y, xs):
@@ -39,3 +44,32 @@ def tracks_fit(bottom, top, count):
 
 def tracks_needed_um(count):
     return (VIA_PAD_Y + (count - 1) * TRACK_PITCH) / 1000
+
+
+# Stacks and vertical lines between rows
+MET3_LINE = RULES["via2"] + 2 * RULES["met3_via2_enclosure"]
+MET3_PITCH = MET3_LINE + RULES["met3_space"]
+VIA2_PAD_X = RULES["via2"] + 2 * RULES["met2_via2_enclosure_end"]
+VIA2_PAD_Y = RULES["via2"] + 2 * RULES["met2_via2_enclosure"]
+
+
+def via2(cell, x, y):
+    """A via from met2 to met3 centred at (x, y), with its met2 pad; met3 comes from the line."""
+    _cut(cell, "via2", "met2", VIA2_PAD_X, VIA2_PAD_Y, x, y)
+
+
+def stack(cell, x, y):
+    """Vias from met1 up to met3 at (x, y), with the met1 and met2 pads."""
+    via1(cell, x, y)
+    half_x = max(VIA2_PAD_X, RULES["via"] + 2 * RULES["met2_via_enclosure_end"]) // 2
+    half_y = max(VIA2_PAD_Y, RULES["via"] + 2 * RULES["met2_via_enclosure"]) // 2
+    cell.add("met2", db.Box(x - half_x, y - half_y, x + half_x, y + half_y))
+    via2(cell, x, y)
+
+
+def met3_line(cell, x, bottom, top):
+    """A vertical met3 line centred on x that covers the via2 landings from bottom to top."""
+    half = MET3_LINE // 2
+    box = db.Box(x - half, bottom - half, x + half, top + half)
+    cell.add("met3", box)
+    return box

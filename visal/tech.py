@@ -59,8 +59,32 @@ RULES = {
     "met2_via_enclosure": 55,
     "met2_via_enclosure_end": 85,
     "met2_space": 140,
+    # via2 and met3 (via2.1a, via2.4, via2.4a, m3.1, m3.2); met3 takes the larger via2 enclosure on all sides
+    "via2": 200,
+    "met2_via2_enclosure": 40,
+    "met2_via2_enclosure_end": 85,
+    "met3_via2_enclosure": 85,
+    "met3_width": 300,
+    "met3_space": 300,
     "nwell_tap_enclosure": 180,
     "tap_width": 170,
+    "grid": 5,  # manufacturing grid (x.1b)
+    "implant_space": 380,  # nsdm and psdm spacing, also across a hole (nsd.2, psd.2)
+    "implant_hole_area": 265000,  # nm2, smallest hole in nsdm or psdm (the kit's MinNPsdmHole)
+    "diff_space": 270,  # diff and tap spacing (difftap.3)
+    "poly_space": 210,  # poly and precision resistor spacing (poly.2)
+    "poly_resistor_diff_space": 480,  # poly resistor to diffusion or tap (poly.9)
+    "nwell_space": 1270,  # nwell spacing (nwell.2a)
+    "nwell_width": 840,  # (nwell.1)
+    "met2_width": 140,  # (m2.1)
+    "via3": 200,  # (via3.1)
+    "met3_via3_enclosure_end": 90,  # on two adjacent sides (via3.5)
+    "met4_via3_enclosure": 65,  # (m4.3)
+    "met3_space_wide": 400,  # beside met3 wider than 3 um (m3.3c, m3.3d)
+    "met4_space_wide": 400,  # beside met4 wider than 3 um (m4.5a, m4.5b)
+    "met4_area": 240000,  # nm2 (m4.4a)
+    "capm_space": 840,  # (capm.2a)
+    "capm_met3_space": 1340,  # met3 off the bottom plate: 1.2 um from the plate 0.14 um around capm (capm.2b, capm.3)
 }
 
 

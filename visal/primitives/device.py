@@ -6,7 +6,8 @@ import klayout.db as db
 
 from .. import magic, route, tech
 from ..cell import Cell
-from ..tech import DrawError
+from ..names import NUMBER, pattern, value
+from ..tech import PNP_SIZES, DrawError
 from .ring import ring_pin, tap_ring
 
 RING_MARGIN = 300
@@ -27,11 +28,17 @@ def boxes(region):
     return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.left, box.bottom))
 
 
-def mos_row(cell, fingers):
-    """Find the fingers, source-drain columns and gate pads of a generated MOS."""
+def mos_row(cell, fingers, within=None):
+    """Find the fingers, source-drain columns and gate pads of a generated MOS.
+
+    within, a box, limits the search to one of several devices placed in the cell.
+    """
     diff = cell.region("diff")
     poly = cell.region("poly")
     met1 = cell.region("met1")
+    if within is not None:
+        area = db.Region(within)
+        diff, poly, met1 = (region.interacting(area) & area for region in (diff, poly, met1))
     channels = boxes(poly & diff)
     pieces = boxes(diff - poly)
     if len(channels) != fingers or len(pieces) != fingers + 1:
@@ -126,6 +133,25 @@ def _mos(cell, generated):
     row = mos_row(cell, fingers)
     if params["guard"] != 1:
         raise DrawError(f"{cell.name}: a standalone MOS cell carries its tap ring, so guard must be 1")
+    terminals = join_mos(cell, row, params, cell.name)
+    for name in ("G", "S", "D"):
+        cell.pin(name, *terminals[name])
+
+    # Body
+    cell.pin("B", "li", left_side(ring_li(cell)))
+
+    for finger in range(fingers):
+        cell.element(f"XM{finger + 1}", generated.kind.model, ("D", "G", "S", "B"), w=float(params["w"]), l=float(params["l"]))
+    cell.ports = ["D", "G", "S", "B"]
+
+
+def join_mos(cell, row, params, where):
+    """Join the fingers of one generated MOS: its gate pads in met1, its sources and its drains.
+
+    Returns the layer and box of each terminal, {'G': ..., 'S': ..., 'D': ...}; where names the
+    device in a refusal.
+    """
+    fingers = params["nf"]
 
     # Gate
     grow_pads(cell, row)
@@ -134,34 +160,26 @@ def _mos(cell, generated):
     elif all(row.bottom_pads):
         pads = row.bottom_pads
     else:
-        raise DrawError(f"{cell.name}: nf = {fingers} with l = {params['l']}: the generator puts the gate contacts "
+        raise DrawError(f"{where}: nf = {fingers} with l = {params['l']}: the generator puts the gate contacts "
                         f"of neighbouring fingers on opposite sides, and the cell joins fingers only along one side; "
                         f"use nf = 1 or a longer l")
     gate = db.Box(min(pad.left for pad in pads), pads[0].bottom, max(pad.right for pad in pads), pads[0].top)
     cell.add("met1", gate)
-    cell.pin("G", "met1", gate)
+    terminals = {"G": ("met1", gate)}
 
     # Sources and drains
     if fingers == 1:
-        cell.pin("S", "met1", row.columns[0])
-        cell.pin("D", "met1", row.columns[1])
+        terminals["S"] = ("met1", row.columns[0])
+        terminals["D"] = ("met1", row.columns[1])
     else:
         heights = route.tracks_fit(row.diff.bottom, row.diff.top, 2)
         if heights is None:
-            raise DrawError(f"{cell.name}: w = {params['w']} is too narrow to join {fingers} fingers; "
+            raise DrawError(f"{where}: w = {params['w']} is too narrow to join {fingers} fingers; "
                             f"two met2 tracks need w of at least {route.tracks_needed_um(2):g}")
         centres = [column.center().x for column in row.columns]
-        source = route.strap(cell, heights[0], centres[0::2])
-        drain = route.strap(cell, heights[1], centres[1::2])
-        cell.pin("S", "met2", source)
-        cell.pin("D", "met2", drain)
-
-    # Body
-    cell.pin("B", "li", left_side(ring_li(cell)))
-
-    for finger in range(fingers):
-        cell.element(f"XM{finger + 1}", generated.kind.model, ("D", "G", "S", "B"), w=float(params["w"]), l=float(params["l"]))
-    cell.ports = ["D", "G", "S", "B"]
+        terminals["S"] = ("met2", route.strap(cell, heights[0], centres[0::2]))
+        terminals["D"] = ("met2", route.strap(cell, heights[1], centres[1::2]))
+    return terminals
 
 
 def _cap(cell, generated):
@@ -185,6 +203,8 @@ def _cap(cell, generated):
 
 
 def _res(cell, generated):
+    if generated.params["guard"] != 1:
+        raise DrawError(f"{cell.name}: a standalone resistor cell carries its tap ring, so guard must be 1")
     ends = boxes(cell.region("met1"))
     if len(ends) != 2:
         raise DrawError(f"{cell.name}: expected met1 on two resistor heads, found {len(ends)}")
@@ -216,3 +236,15 @@ def _pnp(cell, generated):
             raise DrawError(f"{cell.name}: the {kit_name} label lies on no li")
     cell.element("XQ1", f"{generated.kind.model}_{generated.params['size']}", ("C", "B", "E"))
     cell.ports = ["C", "B", "E"]
+
+
+NAMES = [
+    (pattern(rf"dev_(?P<device>[np]fet_01v8(?:_lvt)?)_w{NUMBER}_l{NUMBER}_nf(\d+)"),
+     lambda match: device_cell(match["device"], w=value(match[2]), l=value(match[3]), nf=int(match[4]))),
+    (pattern(rf"dev_(?P<device>cap_mim_m3_1)_w{NUMBER}_l{NUMBER}"),
+     lambda match: device_cell(match["device"], w=value(match[2]), l=value(match[3]))),
+    (pattern(rf"dev_(?P<device>res_xhigh_po_0p69)_l{NUMBER}"),
+     lambda match: device_cell(match["device"], l=value(match[2]))),
+    (pattern(rf"dev_(?P<device>pnp_05v5)_(?P<size>{'|'.join(PNP_SIZES)})"),
+     lambda match: device_cell(match["device"], size=match["size"])),
+]

@@ -1,0 +1,151 @@
+"""MiM unit-capacitor array"""
+
+import json
+from types import SimpleNamespace
+
+import klayout.db as db
+import pytest
+
+from gds import boxes, read, region, subckt_ports
+from visal import catalog
+from visal.magic import parse_spice
+from visal.primitives.mim import mim_array
+from visal.tech import DrawError
+
+MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# Cell name, its ports
+CELLS = [
+    ("mim_w2_l2_g1_d0", ["T1", "BOT", "B"]),
+    ("mim_w2_l2_g1x1_d0", ["T1", "T2", "BOT", "B"]),
+    ("mim_w5_l5_g1x2x4_d1", ["T1", "T2", "T3", "BOT", "B"]),
+    ("mim_w4_l3_g2x3_d1", ["T1", "T2", "BOT", "B"]),
+]
+
+# One step past each limit: w, l, groups and ring, with the word the refusal must name
+PAST = [
+    ({"w": 1.99}, "w"),
+    ({"w": 30.01}, "w"),
+    ({"l": 1.99}, "l"),
+    ({"l": 30.01}, "l"),
+    ({"groups": []}, "groups"),
+    ({"groups": [1, 0]}, "groups"),
+    ({"groups": [2, -1]}, "groups"),
+    ({"groups": [1.5]}, "groups"),
+    ({"ring": 2}, "ring"),
+]
+ACCEPTED = {"w": 3, "l": 3, "groups": [1, 2], "ring": True}
+
+
+@pytest.fixture(scope="session")
+def drawn(build):
+    """Each cell of CELLS drawn by name and written, with its layout, elements and pin list."""
+    found = {}
+    for name, ports in CELLS:
+        print(f"drawing {name}", flush=True)
+        cell = catalog.build(name)
+        paths = cell.write()
+        layout, top = read(paths["gds"])
+        found[name] = SimpleNamespace(cell=cell, paths=paths, layout=layout, top=top,
+                                      elements=parse_spice(paths["spice"].read_text()),
+                                      pins=json.loads(paths["pins"].read_text()))
+    return found
+
+
+def pin_box(pin):
+    return db.Box(*(round(number * 1000) for number in pin["box"]))
+
+
+def net_of(drawn, pin):
+    """The met3, via3 and met4 joined to a pin, grown until nothing more is reached.
+
+    A via3 over capm joins met4 to the capacitor's top plate, not to met3, so it is left out.
+    """
+    layers = {name: region(drawn.layout, drawn.top, name) for name in ("met3", "via3", "met4")}
+    layers["via3"] = layers["via3"].not_interacting(region(drawn.layout, drawn.top, "capm"))
+    reached = {name: db.Region() for name in layers}
+    reached[pin["layer"]] = layers[pin["layer"]].interacting(db.Region(pin_box(pin)))
+    while True:
+        vias = layers["via3"].interacting(reached["met3"]) + layers["via3"].interacting(reached["met4"])
+        grown = {"met3": layers["met3"].interacting(vias) + reached["met3"],
+                 "met4": layers["met4"].interacting(vias) + reached["met4"], "via3": vias}
+        grown = {name: shapes.merged() for name, shapes in grown.items()}
+        if all((grown[name] ^ reached[name]).is_empty() for name in layers):
+            return reached
+        reached = grown
+
+
+@pytest.mark.parametrize("name, ports", CELLS, ids=[name for name, ports in CELLS])
+def test_cell_is_drawn_under_its_name_with_its_ports_in_order(drawn, name, ports):
+    cell = drawn[name]
+    assert cell.cell.name == name
+    assert subckt_ports(cell.paths["spice"].read_text()) == ports
+    assert [pin["name"] for pin in cell.pins["pins"]] == ports
+
+
+def test_subcircuit_of_the_ratioed_array_worked_by_hand(drawn):
+    # 1 + 2 + 4 = 7 units fill a 3 by 3 grid with 2 slots left; the dummy ring makes it 5 by 5,
+    # so 25 units: 7 in the groups and 18 dummies with both plates on BOT
+    elements = drawn["mim_w5_l5_g1x2x4_d1"].elements
+    assert len(elements) == 25
+    nets = [tuple(element["nets"]) for element in elements]
+    assert nets == [("T1", "BOT")] + [("T2", "BOT")] * 2 + [("T3", "BOT")] * 4 + [("BOT", "BOT")] * 18
+    assert [element["name"] for element in elements] == [f"XC{k}" for k in range(1, 8)] + [f"XDUM{k}" for k in range(1, 19)]
+    for element in elements:
+        assert element["model"] == MODEL
+        assert element["params"] == {"w": "5", "l": "5"}
+
+
+@pytest.mark.parametrize("name, ports", CELLS, ids=[name for name, ports in CELLS])
+def test_layout_has_one_capm_for_each_element(drawn, name, ports):
+    cell = drawn[name]
+    assert len(boxes(region(cell.layout, cell.top, "capm"))) == len(cell.elements)
+
+
+@pytest.mark.parametrize("name, ports", CELLS, ids=[name for name, ports in CELLS])
+def test_each_group_pin_reaches_exactly_its_own_units(drawn, name, ports):
+    cell = drawn[name]
+    capm = region(cell.layout, cell.top, "capm")
+    bottom = [pin for pin in cell.pins["pins"] if pin["name"] == "BOT"][0]
+    bottom_metal = net_of(cell, bottom)["met4"]
+    units = cell.pins["notes"]["units"]
+    for pin in cell.pins["pins"]:
+        if not pin["name"].startswith("T"):
+            continue
+        net = net_of(cell, pin)
+        plates = capm.interacting(net["met4"])
+        assert plates.count() == sum(1 for unit in units if unit["group"] == pin["name"]), pin["name"]
+        assert (net["met4"] & bottom_metal).is_empty(), f"{pin['name']} is shorted to BOT"
+
+
+def test_ratioed_groups_share_the_array_centre(drawn):
+    offsets = drawn["mim_w5_l5_g1x2x4_d1"].pins["notes"]["centroid_offset_um"]
+    assert offsets == {"T1": [0.0, 0.0], "T2": [0.0, 0.0], "T3": [0.0, 0.0]}
+
+
+def test_array_without_ring_has_no_dummies(drawn):
+    elements = drawn["mim_w2_l2_g1x1_d0"].elements
+    assert [tuple(element["nets"]) for element in elements] == [("T1", "BOT"), ("T2", "BOT")]
+
+
+@pytest.mark.parametrize("change, word", PAST, ids=[f"{word}={list(change.values())[0]}" for change, word in PAST])
+def test_one_step_past_a_limit_is_refused_by_name(refused, change, word):
+    params = dict(ACCEPTED, **change)
+    print(f"asking for {params}", flush=True)
+    refused(lambda: mim_array(**params), word)
+
+
+def test_largest_unit_is_drawn():
+    cell = mim_array(30, 30, [1], ring=False)
+    assert cell.name == "mim_w30_l30_g1_d0"
+
+
+@pytest.mark.parametrize("name", ["mim_w5_l5_g1x2x_d1", "mim_w5_l5_g1x2x4", "mim_w5_l5_g1x2x4_d2", "mim_w5_l_g1_d0"])
+def test_garbled_name_is_refused(name):
+    with pytest.raises(DrawError):
+        catalog.build(name)
+
+
+def test_name_not_written_the_library_way_is_refused():
+    with pytest.raises(DrawError, match="mim_w5_l5_g01x2_d1"):
+        catalog.build("mim_w5_l5_g01x2_d1")

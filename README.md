@@ -49,7 +49,7 @@ The Python packages (klayout, and pytest for the tests) come from PyPI into the 
 
 ## Size limits
 
-Each device and primitive is drawn down to the smallest sizes below. Every one of these smallest cells is in the grid of `signoff/primitives.toml`, so each landing proves them clean in DRC, LVS and extraction. A request one step past a limit stops with an error that names the parameter, and nothing is cached for it.
+Each device and primitive is drawn down to the smallest sizes below. Every one of these smallest cells is in the grid of `signoff/primitives.toml`, so each landing proves them clean in DRC, LVS and extraction. The exception is the guard ring around an empty box, which holds no device and is proved in DRC and extraction only, in `signoff/rings.toml`. A request one step past a limit stops with an error that names the parameter, and nothing is cached for it.
 
 | Cell | Smallest accepted (um) | Set by |
 |---|---|---|
@@ -60,6 +60,13 @@ Each device and primitive is drawn down to the smallest sizes below. Every one o
 | res_xhigh_po_0p69 | `l` 0.51 | the library: Magic's DRC deck takes the 0.08 um contact surround (licon.8a) off each end of the body, and what is left must be at least 0.35 um (P+ poly.1a) |
 | pnp_05v5 | W0p68L0p68 or W3p40L3p40 | the kit's two fixed cells |
 | Interdigitated pair | `w` 1.12, `l` 0.26 (0.35 for pfet_01v8_lvt), 2 fingers | the library: three met2 straps must fit over the diffusion, and both gate straps need a contact on each side of every finger |
+| Common-centroid pair | `w` 1.12, `l` 0.26 (0.35 for pfet_01v8_lvt), 2 units, 1 or 2 rows | as the interdigitated pair. `units` must be even, so that the centroids coincide |
+| Ratioed mirror | `w` 1.12 for two outputs and 0.40 more for each further output, `l` 0.26 (0.35 for pfet_01v8_lvt), two outputs of at least 1 unit, 0 dummies | the library: one met2 strap for the source and one for each output must fit over the diffusion, and the fingers need gate contacts on both sides |
+| MiM array | units of `w` and `l` 2 to 30, one group of 1 unit | the generator's check. Every count must be a whole number of at least 1 |
+| Poly resistor string | `l` 0.51, 1 segment, 0 dummies | as res_xhigh_po_0p69. A tap must name a junction between two segments |
+| 1:8 PNP array | W0p68L0p68 or W3p40L3p40, `dummies` 0 or 1 | the kit's two fixed cells |
+| Guard ring around an empty box | 0.63 by 0.95, 0.95 by 0.63 or 0.765 by 0.765 | the library: nsd.2 and psd.2 across the implant hole inside the ring, and the kit's smallest implant hole of 0.265 um2 |
+| Device row | `spacing` 0.27, each device at its own limits above | difftap.3 |
 
 The generator itself accepts res_xhigh_po_0p69 from `l` = 0.50, but that cell fails Magic's DRC (P+ poly.1a) while passing the KLayout deck, so the library refuses it before Magic starts.
 
@@ -78,6 +85,80 @@ The generator itself accepts res_xhigh_po_0p69 from `l` = 0.50, but that cell fa
 
 Each dummy has its drain and source on S and its gate on B, so it is off and shorted. The three met2 straps need a width of at least 1.12 um, and the gate straps need a contact on both sides of every finger.
 
+## Common-centroid pair
+
+`visal.primitives.centroid.centroid_pair(device, w, l, units, rows)` draws two matched devices of one MOS type whose centroids coincide. Each device has `units` units of two fingers around a shared drain, and `units` must be even. On one row the units read A B B A, A B B A, and so on. On two rows the lower row reads A B B A (cut to `units` units) and the upper row is the same with A and B swapped, so `units` = 2 gives the cross-coupled quad (A B over B A). Each row has a dummy finger at each end, and one tap ring encloses both rows. The ports are those of the interdigitated pair (DA, DB, GA, GB, S, B), with the pins on the lower row. On two rows each net is carried from row to row on a met3 line beside the rows (S and DB on the left, DA, GA and GB on the right). The upper row's dummy gates run to the ring above it and the lower row's to the ring below.
+
+## Ratioed mirror
+
+`visal.primitives.mirror.ratioed_mirror(device, w, l, ratios, dummies)` draws unit devices of one MOS type in one row with a shared gate and source. Each unit is two fingers around its own drain, and output k has `ratios[k-1]` units. The units are spread about the row's centre: an odd unit takes the centre or one side of an inner pair, and the whole pairs go out in turn to the output that has placed the smallest share of its units, so that 1:8 reads 2 2 2 2 1 2 2 2 2 and 1:2:4 reads 3 2 3 1 3 2 3. `dummies` dummy fingers sit at each row end.
+
+| Port | Layer | Function |
+|---|---|---|
+| D1 ... Dn | met2 | drain of each output, in the order of `ratios` |
+| G | met1 | shared gate, strapped above the row |
+| S | met2 | shared source |
+| B | met1 | body, on the tap ring |
+
+The mirror draws no diode connection, so the block joins the input's drain to G. Each output needs a met2 strap over the diffusion, so `w` must hold one more track than there are outputs (1.12 um for two outputs, 1.52 um for three).
+
+## MiM capacitor array
+
+`visal.primitives.mim.mim_array(w, l, groups, ring)` draws units of cap_mim_m3_1, each `w` by `l` um, in a grid as near square as the counts allow. `groups` lists the unit count of each group, for example [1, 2, 4] for a binary-weighted array or [5] for one large capacitor. Each group's units are placed in pairs mirrored through the array's centre, so that a group's centroid falls on the centre wherever the counts allow. The pin list's notes give each unit's group and each group's centroid offset. With `ring` on, a ring of dummy units surrounds the grid, and each dummy has both plates on BOT. A ring is only worth its area where a ratio matters, so the timing capacitor is drawn as `mim_w30_l30_g5_d0`.
+
+All bottom plates form one met3 plate. Each top plate is wired in met4 to the channel on its left and up to a track above the grid. The tracks are met3, except for a single group, which uses met4. No met5 is used. A p-tap ring encloses the array.
+
+| Port | Layer | Function |
+|---|---|---|
+| T1 ... Tn | met4 | joined top plates of each group, pinned on the top edge |
+| BOT | met3 | common bottom plate |
+| B | met1 | substrate, on the tap ring |
+
+No wire of one group passes over another group's plates, but wires of different groups share the channels. In `mim_w5_l5_g1x2x4_d1` the extracted coupling from T1 to T2 is 3.5 fF, about 6.5% of T1's 54 fF unit, so a ratio that must hold to better than that needs larger units or a layout of its own. Magic also adds about 86 fF from each 30 by 30 um top plate to BOT. Both figures are from the extraction in `signoff run signoff/primitives.toml` on 2026-12-21.
+
+## Poly resistor string
+
+`visal.primitives.resistor.resistor_string(l, count, dummies, taps)` draws `count` res_xhigh_po_0p69 segments of length `l` side by side at a 0.90 um pitch (the poly width and poly.2), joined in met1 alternately at their top and bottom heads. `dummies` segments sit at each end with both heads on B, and a p-tap ring encloses the string. Each junction listed in `taps` (junction k follows segment k) is brought out as a pin. Two segments of `l` = 170 um make about 1 MOhm with a midpoint tap (`rstring_l170_n2_d1_t1`).
+
+| Port | Layer | Function |
+|---|---|---|
+| P0 | met1 | start of the string |
+| Pk | met1 | tap at junction k, one port for each listed tap |
+| Pn | met1 | end of the string (n = `count`) |
+| B | met1 | substrate tap ring, with the dummy heads |
+
+## 1:8 PNP array
+
+`visal.primitives.pnp.pnp_array(size, dummies)` places nine kit pnp_05v5 cells of one size in a 3 by 3 array, the unit of E1 in the centre and the eight of E8 around it. The units' collector rings abut, which leaves their n-wells exactly 1.27 um apart (nwell.2a). The bases are strapped in met1 along each row and joined in met2, the eight outer emitters are joined in met3, and the centre emitter leaves in met2. With `dummies` = 1 a ring of 16 dummy units is added, each with its emitter and base on B. C is a met1 ring on the units' own outer collector strips, because a tap ring drawn beside the large cell would put its contacts closer than licon.2 allows.
+
+| Port | Layer | Function |
+|---|---|---|
+| E1 | met2 | emitter of the centre unit |
+| E8 | met3 | emitters of the eight outer units |
+| B | met2 | all bases |
+| C | met1 | all collectors (substrate) |
+
+LVS cannot tell which unit is wired to E1, because the nine units are alike, so `tests/test_pnp_array.py` reads it from the layout.
+
+## Guard rings
+
+A guard ring is a closed ring of tap with li and met1. `visal.primitives.ring.tap_ring(cell, box, well)` draws one around a box in any cell: with `well` = `p` a p-tap ring in the substrate, with `n` an n-tap ring in an n-well, which either covers the box (a well for PMOS devices, as the pairs and rows use it) or, with `cover=False`, only a band under the ring, 0.84 um wide (nwell.1).
+
+`visal.primitives.guard.guarded(well, cell)` draws any cell of the catalog inside a guard ring of its own, on port GR after the cell's own ports. With `n` the ring is an n-tap on an n-well band, for cells in the substrate (NMOS, resistors, capacitors), kept 1.27 um from any n-well of the cell. With `p` it is a p-tap ring, for cells whose devices sit in an n-well with its own tap ring. A p-tap ring around a cell that taps the substrate itself is refused, because it would join the cell's body to GR. The ring is kept 0.5 um from the cell's outline.
+
+`visal.primitives.ring.guard_ring(well, w, h)` draws a ring around an empty box of `w` by `h` um, with the n-well covering the box for `n`. The box must be at least 0.63 um each way, and the implant hole inside the ring at least 0.265 um2 (the kit's smallest implant hole), so the smallest boxes are 0.63 by 0.95 and 0.765 by 0.765 um. These cells hold no device, and signoff's LVS refuses a cell with no device, so `signoff/rings.toml` gives them DRC and extraction only (see `signoff/pending`).
+
+## Device row
+
+`visal.primitives.row.device_row(devices, spacing)` places unmatched MOS devices of one polarity, such as switches and logic, left to right with their diffusions on one centre line. `devices` lists `(device, w, l, nf)`, and `spacing` is the gap between neighbouring diffusions (at least 0.27 um, difftap.3, which is also the default). Each device is joined as the standalone cell joins it: its gate pads in met1, and with `nf` above 1 its sources and drains on two met2 straps. The row sits inside one p-tap ring (NMOS) or one n-tap ring in an n-well (PMOS). Mixed polarities are refused.
+
+| Port | Layer | Function |
+|---|---|---|
+| Dk | met1 (met2 if `nf` > 1) | drain of device k |
+| Gk | met1 | gate of device k |
+| Sk | met1 (met2 if `nf` > 1) | source of device k |
+| B | met1 | body, on the tap ring |
+
 ## Cell names
 
 A cell's name gives its parameters, so `python -m visal CONFIG` can draw every cell that a sign-off configuration lists. Decimal points are written as `p`.
@@ -89,12 +170,21 @@ A cell's name gives its parameters, so `python -m visal CONFIG` can draw every c
 | `dev_res_xhigh_po_0p69_lL` | `dev_res_xhigh_po_0p69_l10` |
 | `dev_pnp_05v5_SIZE` | `dev_pnp_05v5_W3p40L3p40` |
 | `pair_DEVICE_wW_lL_fN` | `pair_pfet_01v8_lvt_w5_l1_f4` |
+| `ccpair_DEVICE_wW_lL_uU_rR` | `ccpair_nfet_01v8_lvt_w2_l1_u2_r2` |
+| `mirror_DEVICE_wW_lL_rRATIOS_dD` | `mirror_nfet_01v8_w2_l1_r1x8_d1` |
+| `mim_wW_lL_gCOUNTS_dD` | `mim_w5_l5_g1x2x4_d1` |
+| `rstring_lL_nN_dD` with `_tTAPS` when there are taps | `rstring_l10_n4_d1_t2` |
+| `pnparray_SIZE_dD` | `pnparray_W0p68L0p68_d0` |
+| `ring_WELL_wW_hH` | `ring_n_w20_h8` |
+| `row_sS` then `_DEVICE_wW_lL_nfN` for each device | `row_s0p5_nfet_01v8_w1_l0p15_nf1_nfet_01v8_lvt_w2_l1_nf2` |
+| `guard_WELL_CELL` | `guard_n_dev_nfet_01v8_w1_l0p15_nf1` |
 
 ## Sign-off
 
 | Configuration | Judges | Verdict in CI |
 |---|---|---|
-| `signoff/primitives.toml` | The device cells and the pairs, each at its smallest accepted size and at larger ones: DRC, LVS, extraction, and a bench on two pairs at the modulator's five corners | `SIGNOFF PASS` |
+| `signoff/primitives.toml` | The device cells and every primitive, each at its smallest accepted size and over a grid of larger ones: DRC, LVS, extraction, and a bench on two pairs at the modulator's five corners | `SIGNOFF PASS` |
+| `signoff/rings.toml` | Guard rings around empty boxes: DRC and extraction only (`--only drc,pex`), because they hold no device | `SIGNOFF PARTIAL` |
 | `signoff/modulator.toml` | The modulator's specification (`signoff/modulator.limits.toml`, a copy of the locked file) | `SIGNOFF OPEN` |
 
 The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halves alike and report the difference of their drain currents on the extracted netlist with wire resistance. This systematic mismatch is held to the limit that `signoff/primitives.toml` sets. It comes from the straps alone, because the bench runs without device mismatch.
@@ -109,7 +199,7 @@ The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halv
 |---|---|
 | `visal/` | The library: kit layers and rules (`tech.py`), Magic device generation (`magic.py`), cells and pins (`cell.py`), straps and vias (`route.py`), cells by name (`catalog.py`) |
 | `visal/tcl/` | The Magic script that drives the kit's device generators |
-| `visal/primitives/` | Device cells, tap rings and the interdigitated pair |
+| `visal/primitives/` | Device cells and the primitives: pairs (`pair.py`, `centroid.py`, on the rows of `matched.py`), mirror, MiM array, resistor string, PNP array, guard rings (`ring.py`, `guard.py`) and device row |
 | `benches/` | ngspice decks for sign-off, and `benches/review` for the review cases |
 | `scripts/` | The runner of the review-case decks |
 | `signoff/` | Sign-off configurations, the locked limits copy and `pending` |
