@@ -30,7 +30,6 @@ signoff: cells
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
-	@echo "signoff run signoff/rings.toml --only drc,pex"
 	signoff run signoff/rings.toml --only drc,pex
 
 # An empty list is printed as such; a missing one stops the run

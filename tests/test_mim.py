@@ -149,3 +149,13 @@ def test_garbled_name_is_refused(name):
 def test_name_not_written_the_library_way_is_refused():
     with pytest.raises(DrawError, match="mim_w5_l5_g01x2_d1"):
         catalog.build("mim_w5_l5_g01x2_d1")
+
+
+def test_centroid_offsets_of_two_single_units_are_half_their_pitch(drawn):
+    # Two groups of one unit side by side: each centroid lies half the capm pitch from the centre,
+    # T1 to the left and T2 to the right, read here from the layout's capm
+    cell = drawn["mim_w2_l2_g1x1_d0"]
+    left, right = boxes(region(cell.layout, cell.top, "capm"))
+    half = (right.center().x - left.center().x) / 2 / 1000
+    assert right.center().y == left.center().y
+    assert cell.pins["notes"]["centroid_offset_um"] == {"T1": [round(-half, 3), 0.0], "T2": [round(half, 3), 0.0]}

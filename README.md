@@ -114,7 +114,7 @@ All bottom plates form one met3 plate. Each top plate is wired in met4 to the ch
 | BOT | met3 | common bottom plate |
 | B | met1 | substrate, on the tap ring |
 
-No wire of one group passes over another group's plates, but wires of different groups share the channels. In `mim_w5_l5_g1x2x4_d1` the extracted coupling from T1 to T2 is 3.5 fF, about 6.5% of T1's 54 fF unit, so a ratio that must hold to better than that needs larger units or a layout of its own. Magic also adds about 86 fF from each 30 by 30 um top plate to BOT. Both figures are from the extraction in `signoff run signoff/primitives.toml` on 2026-12-21.
+No wire of one group passes over another group's plates, but wires of different groups share the channels. In `mim_w5_l5_g1x2x4_d1` the extracted coupling from T1 to T2 is 3.5 fF, about 6.5% of T1's 54 fF unit. The wiring also adds 4.5, 11.8 and 23.1 fF from T1, T2 and T3 to BOT (8.3, 11.0 and 10.7% of their units), which moves the ratios by about 2.5%. A ratio that must hold to better than that needs larger units or a layout of its own. Magic also adds about 86 fF from each 30 by 30 um top plate to BOT. Both figures are from the extraction in `signoff run signoff/primitives.toml` on 2026-12-21.
 
 ## Poly resistor string
 
