@@ -2,7 +2,7 @@
 
 import pytest
 
-from gds import columns, fingers, subckt_ports
+from gds import columns, fingers, region, subckt_ports
 from visal import tech
 from visal.catalog import build
 from visal.primitives.centroid import centroid_pair, unit_order
@@ -69,7 +69,6 @@ def test_subcircuit_has_two_fingers_a_unit_and_a_dummy_at_each_row_end(draw_cell
 
 
 def test_pmos_rows_share_one_nwell_over_the_ring(draw_cell):
-    from gds import region
     drawn = draw_cell(QUAD)
     nwell = region(drawn.layout, drawn.top, "nwell")
     assert nwell.count() == 1

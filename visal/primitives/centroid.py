@@ -6,7 +6,7 @@ from .. import magic, route, tech
 from ..cell import Cell
 from ..magic import number_word
 from ..names import NUMBER, pattern, value
-from ..tech import RULES, DrawError
+from ..tech import DrawError
 from .matched import BOTTOM, TOP, UNIT_FINGERS, add_elements, generate, pin_body, ring_around, tie_dummies, well_of, wire_row
 
 PORTS = ["DA", "DB", "GA", "GB", "S", "B"]
