@@ -6,9 +6,9 @@ PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/modulator.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv cells signoff pending test review-cases clean
+.PHONY: all venv cells signoff check-geometry pending test review-cases clean
 
-all: signoff pending
+all: signoff check-geometry pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -32,13 +32,17 @@ signoff: cells
 	done
 	signoff run signoff/rings.toml --only drc,pex
 
+# Centroid offsets, dummies and closed tap rings of every primitive and guard ring
+check-geometry: cells
+	$(PY) -m visal.check.geometry --config signoff/primitives.toml --config signoff/rings.toml --jobs $(JOBS)
+
 # An empty list is printed as such; a missing one stops the run
 pending:
 	@test -f signoff/pending
 	@echo "signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || echo "(no open rows)"
 
-test: signoff pending
+test: signoff check-geometry pending
 	$(PY) -m pytest tests
 
 # Single-device runs of the review cases, outside sign-off

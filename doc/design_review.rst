@@ -8,14 +8,14 @@ start-up*. Each row gives a finding's failing case, its severity, the fix made
 to the plan (with the section of *Visal architecture* that holds it), and the
 test or run that covers it.
 
-No finding is covered yet. The device cells and the primitives, which are the
-only parts built so far, cover none of them, and none of the covering benches,
-studies, scripts or faults exists. Two rows note what the primitives now offer
-towards a fix. The single-device runs of
-``make review-cases`` (decks in ``benches/review``) show two cases of the
-second review on the plan they were found on. They measure no part of the new
-design. Where a row says *not yet covered*,
-it names the rows of the open-items list (``signoff/pending``) that track what
+Finding 6 is covered, by the geometry checker, its tests and its two fault
+entries. No other finding is covered yet. The device cells and the primitives
+cover none of the others, and none of their covering benches, studies, scripts
+or faults exists. The row of finding 8 notes what the primitives now offer
+towards its fix. The single-device runs of ``make review-cases`` (decks in
+``benches/review``) show two cases of the second review on the plan they were
+found on. They measure no part of the new design. Where a row says *not yet
+covered*, it names the rows of the open-items list (``signoff/pending``) that track what
 will cover it. Rows keyed ``modulator:spec:ROW`` are specification rows that
 ``signoff run signoff/modulator.toml`` judges; rows keyed ``visal:...`` are the
 project's own.
@@ -119,14 +119,16 @@ Findings
        and n-well inside a closed loop of tap diffusion, metal excluded; the
        dummy rule extended to array perimeters. *Visal architecture, section
        Primitives.*
-     - Not yet covered. Checker tests: U-shaped ring and diffusion-only cut
-       (must fail), metal-only cut (must pass)
-       (``visal:library:geometry_checker``); two fault entries
-       (``visal:fault:dummy_deleted``,
-       ``visal:fault:guard_ring_segment_deleted``). Every matched primitive
-       (the pairs, the mirror, the MiM array, the resistor string and the PNP
-       array) now draws its dummies and a closed tap ring, which the checker
-       will judge, but nothing checks them yet.
+     - Geometry checker (``visal/check/geometry.py``), run over every
+       primitive by ``make check-geometry``. Its tests in
+       ``tests/test_geometry.py`` on the layouts of
+       ``tests/cases/geometry``: a U-shaped ring, a diffusion-only cut and a
+       5 nm diffusion cut fail, a metal-only cut passes, a dummy removed from a
+       row end and one removed from an array's edge fail, and an n-well without
+       a closed loop fails. The fault entries ``pair_dummy_deleted`` and
+       ``guard_ring_segment_deleted`` of ``signoff/primitives.toml`` were both
+       caught in the sign-off run of 2026-12-21. One case stays a listed miss
+       (``miss_split_group``, see the README).
    * - 7
      - **No headroom above the PMOS output gate at 125 °C.** The lvt output
        PMOS needs only 0.17 to 0.26 V of VSG at 100 nA at fs and ff, 125 °C,

@@ -1,0 +1,9 @@
+* Interdigitated pair A A B B with a dummy at each end
+.subckt pair DA DB GA GB S B
+XDUM1 S B S B sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XA1 DA GA S B sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XA2 DA GA S B sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XB1 DB GB S B sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XB2 DB GB S B sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XDUM2 S B S B sky130_fd_pr__nfet_01v8 w=2 l=0.5
+.ends

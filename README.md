@@ -10,7 +10,7 @@ On a fresh machine with the tools below, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages into `.venv`, draws every layout and netlist from source, signs off each configuration and prints the pending list |
+| `make` | Installs the Python packages into `.venv`, draws every layout and netlist from source, signs off each configuration, runs the geometry checker over every primitive and prints the pending list |
 | `make test` | Does the same, then runs the tests (pytest). CI runs this through `.ci/run` |
 
 `make review-cases` runs the single-device decks of the design review's cases (below) and prints their figures. It is a study outside sign-off and CI.
@@ -159,6 +159,40 @@ A guard ring is a closed ring of tap with li and met1. `visal.primitives.ring.ta
 | Sk | met1 (met2 if `nf` > 1) | source of device k |
 | B | met1 | body, on the tap ring |
 
+## Geometry checker
+
+The geometry checker reads a layout and its schematic netlist and reports three things: the centroid offset of each matched group, each missing dummy, and each matched group or n-well that is not enclosed by a closed loop of tap diffusion. It reads nothing that a generator wrote about its own cell, so it judges a block's layout as well as a primitive.
+
+    python -m visal.check.geometry CELL.gds CELL.spice
+    python -m visal.check.geometry --config signoff/primitives.toml --jobs 8
+
+`make check-geometry` runs it over every cell of `signoff/primitives.toml` and `signoff/rings.toml`, and `make` and `make test` run that target.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | No finding |
+| 1 | A missing dummy, an open ring, or a layout that does not hold the schematic's devices (`mismatch`) |
+| 2 | An input that cannot be read: a missing, truncated or garbled file, a label on no conductor, two labels on one net, or a netlist line the checker does not read |
+
+The checker finds the devices of the layout from its layers: a MOS finger at each poly crossing of diffusion, a MiM unit at each capm shape, a res_xhigh_po segment at each poly body under poly.res and urpm, and a pnp_05v5 at each pnp marker. Nets are traced from diffusion and tap through li and met1 to met4, with diffusion split at each channel, poly at each resistor body and via3 at the capacitor plates. A net takes its name from the top cell's labels, and an unlabelled net takes the name of the one internal net of the schematic that it can be. Each drawn device is then matched to an element of the schematic by its model, size and terminal nets.
+
+What the checker expects comes from the schematic:
+
+- A matched group is a set of elements of one model and size that share their common terminals (source and bulk of a MOS, the bottom plate of a MiM unit, collector and base of a PNP; every segment of one size for resistors), with two or more members (the other terminals) or with dummies. A dummy belongs to a group when it has the group's model and size and all its nets are among the group's common nets (the body net, for a resistor string). An element tied off (a MOS with drain on source and gate on source or bulk, a capacitor or resistor with both ends on one net, a PNP with its emitter on base or collector) is a dummy.
+- The centroid offset of a group is the largest distance between the centroids of two of its members, in um. A pair drawn A B A B with one finger a unit at a pitch p has an offset of p.
+- Where the schematic holds dummies for a group, each end of every diffusion row that holds one of its MOS fingers must be a dummy, and every slot on the edge of a MiM, resistor or PNP array (the ends, for an array of one row or column) must hold a dummy. The layout must also hold as many dummies as the schematic.
+- Every matched group must lie inside one closed loop of tap diffusion. Every n-well must lie inside such a loop or hold one around all its devices. Metal never closes a loop, so a ring with its diffusion cut is open even where its li and met1 still run across the gap.
+
+The checker reads one drawn unit an element, so an element with nf, m or mult other than 1 is refused. Devices outside a matched group and outside an n-well (an NMOS device row, a single resistor) need no ring.
+
+### Known misses
+
+These cases are judged wrong, and each stays in the tests as a listed miss:
+
+| Case | What happens |
+|---|---|
+| `miss_split_group` (tests/cases/geometry) | Two pairs of one model and size on one source and bulk form one group, so when each pair has its own closed ring, no single ring encloses the group and an open ring is reported |
+
 ## Cell names
 
 A cell's name gives its parameters, so `python -m visal CONFIG` can draw every cell that a sign-off configuration lists. Decimal points are written as `p`.
@@ -183,11 +217,13 @@ A cell's name gives its parameters, so `python -m visal CONFIG` can draw every c
 
 | Configuration | Judges | Verdict in CI |
 |---|---|---|
-| `signoff/primitives.toml` | The device cells and every primitive, each at its smallest accepted size and over a grid of larger ones: DRC, LVS, extraction, and a bench on two pairs at the modulator's five corners | `SIGNOFF PASS` |
+| `signoff/primitives.toml` | The device cells and every primitive, each at its smallest accepted size and over a grid of larger ones: DRC, LVS, extraction, a bench on two pairs at the modulator's five corners, and two faults that the geometry checker must catch | `SIGNOFF PASS` |
 | `signoff/rings.toml` | Guard rings around empty boxes: DRC and extraction only (`--only drc,pex`), because they hold no device | `SIGNOFF PARTIAL` |
 | `signoff/modulator.toml` | The modulator's specification (`signoff/modulator.limits.toml`, a copy of the locked file) | `SIGNOFF OPEN` |
 
 The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halves alike and report the difference of their drain currents on the extracted netlist with wire resistance. This systematic mismatch is held to the limit that `signoff/primitives.toml` sets. It comes from the straps alone, because the bench runs without device mismatch.
+
+`signoff/primitives.toml` also plants two faults, each a patch under `tests/faults/` applied to a copy of the project. `pair_dummy_deleted` cuts the left dummy's gate out of every interdigitated pair's layout, and `guard_ring_segment_deleted` leaves the tap and li off the right side of every ring that `tap_ring` draws. After `make cells` in the copy, `make check-geometry` must fail and print `missing dummy` or `open ring`. In the sign-off run of 2026-12-21 (`signoff run signoff/primitives.toml`, SIGNOFF PASS) both were caught, in 14 s together.
 
 `signoff/modulator.toml` also holds the project's own row `startup` (1%). Its bench ramps VDD from zero, then asserts and releases PD, because a beta multiplier can rest at zero current. The bench is not written yet, so the row is open.
 
@@ -199,9 +235,10 @@ The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halv
 |---|---|
 | `visal/` | The library: kit layers and rules (`tech.py`), Magic device generation (`magic.py`), cells and pins (`cell.py`), straps and vias (`route.py`), cells by name (`catalog.py`) |
 | `visal/tcl/` | The Magic script that drives the kit's device generators |
+| `visal/check/` | The geometry checker (`geometry.py`) and its netlist reader (`netlist.py`) |
 | `visal/primitives/` | Device cells and the primitives: pairs (`pair.py`, `centroid.py`, on the rows of `matched.py`), mirror, MiM array, resistor string, PNP array, guard rings (`ring.py`, `guard.py`) and device row |
 | `benches/` | ngspice decks for sign-off, and `benches/review` for the review cases |
 | `scripts/` | The runner of the review-case decks |
 | `signoff/` | Sign-off configurations, the locked limits copy and `pending` |
-| `tests/` | pytest suites, with `tests/cases/` for inputs written here |
+| `tests/` | pytest suites, with `tests/cases/` for inputs written here and `tests/faults/` for the fault patches |
 | `doc/` | The design review table |
