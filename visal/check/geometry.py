@@ -259,7 +259,7 @@ def _cap_units(layout):
 
 def _res_units(layout):
     poly = layout.region("poly")
-    wire = layout.region("poly") - layout.region("polyres")
+    wire = poly - layout.region("polyres")
     urpm = layout.region("urpm")
     units = []
     for body in (poly & layout.region("polyres")).each():
