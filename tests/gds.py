@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from visal import tech
+from visal.check import geometry
 
 
 def read(path):
@@ -46,28 +47,15 @@ def subckt_ports(text):
     raise AssertionError("no .subckt line")
 
 
-# Conductors and the cuts that join them, bottom up
-STACK = [("diff", "licon", "li"), ("tap", "licon", "li"), ("poly", "licon", "li"), ("li", "mcon", "met1"),
-         ("met1", "via", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
-
-
 class Nets:
-    """Connectivity of a written layout, with nets named by their labels."""
+    """Connectivity of a written layout as the geometry checker traces it, with nets named by their labels."""
+
+    # Drawn layers that are traced as the conductors cut from them
+    TRACED = {"diff": "sd", "poly": "poly_wire"}
 
     def __init__(self, layout, top):
-        self.layout = layout
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        self.layers = {}
-        for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"):
-            self.layers[name] = self.l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
-            self.l2n.connect(self.layers[name])
-        # A channel splits diffusion into source and drain, so diffusion is traced without the gate
-        self.layers["sd"] = self.layers["diff"] - self.layers["poly"]
-        self.l2n.connect(self.layers["sd"])
-        for lower, cut, upper in STACK:
-            lower = "sd" if lower == "diff" else lower
-            self.l2n.connect(self.layers[lower], self.layers[cut])
-            self.l2n.connect(self.layers[cut], self.layers[upper])
+        self.layers = geometry.connect(self.l2n, layout)
         for conductor, spec in tech.LABELS.items():
             text = self.l2n.make_text_layer(layout.layer(*spec), f"{conductor}_label")
             self.l2n.connect(self.layers[conductor], text)
@@ -75,7 +63,7 @@ class Nets:
 
     def name(self, layer, point):
         """The label of the net on layer at point, '?' for an unlabelled net, None for nothing there."""
-        net = self.l2n.probe_net(self.layers[layer], point)
+        net = self.l2n.probe_net(self.layers[self.TRACED.get(layer, layer)], point)
         if net is None:
             return None
         return net.name or "?"

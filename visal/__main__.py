@@ -3,25 +3,10 @@
 import argparse
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
-from . import catalog
+from . import catalog, config
 from .tech import DrawError
-
-
-def listed_cells(config):
-    try:
-        with open(config, "rb") as handle:
-            data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise DrawError(f"{config}: {error}") from None
-    names = list(data.get("library", {}).get("cells", []))
-    names += [entry["name"] for entry in data.get("cell", []) if "name" in entry]
-    cells = list(dict.fromkeys(names))
-    if not cells:
-        raise DrawError(f"{config} lists no cells")
-    return cells
 
 
 def build_one(name):
@@ -39,7 +24,7 @@ def main(argv=None):
     try:
         if args.jobs < 1:
             raise DrawError(f"--jobs {args.jobs}: at least one job is needed")
-        cells = listed_cells(args.config)
+        _, cells = config.read(args.config)
         if args.jobs == 1:
             built = (build_one(name) for name in cells)
             _report(built, len(cells))
@@ -47,7 +32,7 @@ def main(argv=None):
             with ProcessPoolExecutor(args.jobs) as pool:
                 futures = [pool.submit(build_one, name) for name in cells]
                 _report((future.result() for future in as_completed(futures)), len(cells))
-    except (DrawError, OSError) as error:
+    except (DrawError, config.ConfigError, OSError) as error:
         print(f"visal: {error}", file=sys.stderr)
         return 1
     return 0

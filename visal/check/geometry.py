@@ -6,7 +6,6 @@ import io
 import itertools
 import math
 import sys
-import tomllib
 from collections import Counter, defaultdict
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -14,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import tech
+from .. import config, tech
 from ..magic import number_word
 from .netlist import InputError, read_netlist, signature
 
@@ -119,6 +118,27 @@ class Report:
         return out
 
 
+def connect(l2n, layout):
+    """Declare the kit's conductors and cuts to l2n: the layers by name, conductors and drawn layers."""
+    drawn = {}
+    for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3",
+                 "met4", "capm", "polyres"):
+        drawn[name] = l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
+    layers = dict(drawn)
+
+    # Split diffusion at each channel, poly at each resistor body, via3 at the capacitor plates
+    layers["sd"] = drawn["diff"] - drawn["poly"]
+    layers["poly_wire"] = drawn["poly"] - drawn["polyres"]
+    layers["via3_plate"] = drawn["via3"] & drawn["capm"]
+    layers["via3_metal"] = drawn["via3"] - drawn["capm"]
+    for name in CONDUCTORS:
+        l2n.connect(layers[name])
+    for lower, cut, upper in CUTS:
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    return layers
+
+
 class Layout:
     """The devices and nets of a GDS, with nets named by the top cell's labels."""
 
@@ -148,24 +168,8 @@ class Layout:
 
     def _trace(self):
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
-        drawn = {}
-        for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3",
-                     "met4", "capm", "polyres"):
-            drawn[name] = self.l2n.make_layer(self.layout.layer(*tech.LAYERS[name]), name)
-        layers = dict(drawn)
-
-        # Split diffusion at each channel, poly at each resistor body, via3 at the capacitor plates
-        layers["sd"] = drawn["diff"] - drawn["poly"]
-        layers["poly_wire"] = drawn["poly"] - drawn["polyres"]
-        layers["via3_plate"] = drawn["via3"] & drawn["capm"]
-        layers["via3_metal"] = drawn["via3"] - drawn["capm"]
-        for name in CONDUCTORS:
-            self.l2n.connect(layers[name])
-        for lower, cut, upper in CUTS:
-            self.l2n.connect(layers[lower], layers[cut])
-            self.l2n.connect(layers[cut], layers[upper])
+        self.layers = connect(self.l2n, self.layout)
         self.l2n.extract_netlist()
-        self.layers = layers
 
     def _labels(self):
         """The top cell's labels, read before the layout is flattened; kit cells' own labels are not read."""
@@ -237,7 +241,9 @@ def _mos_units(layout):
         flavour = "_lvt" if probe.interacting(lvtn).count() else ""
         first, second = (layout.net("sd", point) for point in sides[axis])
         gate_net = layout.net("poly_wire", centre)
-        row = next(index for index, strip in enumerate(strips) if strip.bbox().contains(centre) and _covers(db.Region(strip), centre))
+        row = next((index for index, strip in enumerate(strips) if not (db.Region(strip) & db.Region(box)).is_empty()), None)
+        if row is None:
+            raise InputError(f"the gate at {layout.box_text(box)} lies on no diffusion")
         units.append(Unit("mos", f"{polarity}fet_01v8{flavour}", (layout.um(width), layout.um(length)),
                           (first, gate_net, second, None), box, row, axis))
     return units
@@ -580,21 +586,17 @@ def _checked(paths):
     return code, buffer.getvalue()
 
 
-def config_cells(config):
+def config_cells(path):
     """(GDS, schematic) of every cell that a sign-off configuration lists."""
     try:
-        with open(config, "rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"{config}: {error}") from None
+        data, names = config.read(path)
+    except config.ConfigError as error:
+        raise InputError(str(error)) from None
     library = data.get("library", {})
-    names = list(library.get("cells", [])) + [entry["name"] for entry in data.get("cell", []) if "name" in entry]
-    if not names:
-        raise InputError(f"{config} lists no cells")
     layout, schematic = library.get("layout"), library.get("schematic")
     if not layout or not schematic:
-        raise InputError(f"{config}: [library] gives no layout or schematic path")
-    return [(layout.format(cell=name), schematic.format(cell=name)) for name in dict.fromkeys(names)]
+        raise InputError(f"{path}: [library] gives no layout or schematic path")
+    return [(layout.format(cell=name), schematic.format(cell=name)) for name in names]
 
 
 def main(argv=None):
@@ -611,7 +613,7 @@ def main(argv=None):
             parser.error("give CELL.gds CELL.spice")
         return run(*args.files)
     try:
-        cells = [paths for config in args.config for paths in config_cells(config)]
+        cells = [paths for path in args.config for paths in config_cells(path)]
     except InputError as error:
         print(f"geometry: {error}")
         return 2

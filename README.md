@@ -161,7 +161,7 @@ A guard ring is a closed ring of tap with li and met1. `visal.primitives.ring.ta
 
 ## Geometry checker
 
-The geometry checker reads a layout and its schematic netlist and reports three things: the centroid offset of each matched group, each missing dummy, and each matched group or n-well that is not enclosed by a closed loop of tap diffusion. It reads nothing that a generator wrote about its own cell, so it judges a block's layout as well as a primitive.
+The geometry checker reads a layout and its schematic netlist and reports three things: the centroid offset of each matched group, each missing dummy, and each matched group or n-well that is not enclosed by a closed loop of tap diffusion. It reads nothing that a generator wrote about its own cell. So far it has been run on the primitives and on the cases of its tests, because no block is drawn yet.
 
     python -m visal.check.geometry CELL.gds CELL.spice
     python -m visal.check.geometry --config signoff/primitives.toml --jobs 8
@@ -179,7 +179,7 @@ The checker finds the devices of the layout from its layers: a MOS finger at eac
 What the checker expects comes from the schematic:
 
 - A matched group is a set of elements of one model and size that share their common terminals (source and bulk of a MOS, the bottom plate of a MiM unit, collector and base of a PNP; every segment of one size for resistors), with two or more members (the other terminals) or with dummies. A dummy belongs to a group when it has the group's model and size and all its nets are among the group's common nets (the body net, for a resistor string). An element tied off (a MOS with drain on source and gate on source or bulk, a capacitor or resistor with both ends on one net, a PNP with its emitter on base or collector) is a dummy.
-- The centroid offset of a group is the largest distance between the centroids of two of its members, in um. A pair drawn A B A B with one finger a unit at a pitch p has an offset of p.
+- The centroid offset of a group is the largest distance between the centroids of two of its members, in um. The test case `pair` (fingers A A B B at a 1.0 um gate pitch) has its centroids at 2.25 and 4.25 um, so its offset is 2.00 um, and the checker reports 2.000 um.
 - Where the schematic holds dummies for a group, each end of every diffusion row that holds one of its MOS fingers must be a dummy, and every slot on the edge of a MiM, resistor or PNP array (the ends, for an array of one row or column) must hold a dummy. The layout must also hold as many dummies as the schematic.
 - Every matched group must lie inside one closed loop of tap diffusion. Every n-well must lie inside such a loop or hold one around all its devices. Metal never closes a loop, so a ring with its diffusion cut is open even where its li and met1 still run across the gap.
 
@@ -233,7 +233,7 @@ The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halv
 
 | Folder | Contents |
 |---|---|
-| `visal/` | The library: kit layers and rules (`tech.py`), Magic device generation (`magic.py`), cells and pins (`cell.py`), straps and vias (`route.py`), cells by name (`catalog.py`) |
+| `visal/` | The library: kit layers and rules (`tech.py`), Magic device generation (`magic.py`), cells and pins (`cell.py`), straps and vias (`route.py`), cells by name (`catalog.py`), sign-off configurations read for their cells (`config.py`) |
 | `visal/tcl/` | The Magic script that drives the kit's device generators |
 | `visal/check/` | The geometry checker (`geometry.py`) and its netlist reader (`netlist.py`) |
 | `visal/primitives/` | Device cells and the primitives: pairs (`pair.py`, `centroid.py`, on the rows of `matched.py`), mirror, MiM array, resistor string, PNP array, guard rings (`ring.py`, `guard.py`) and device row |
