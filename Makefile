@@ -32,16 +32,23 @@ $(LUT): $(VENV)/installed visal/gmid/sweep.py
 	$(PY) -m visal.gmid.sweep --jobs $(JOBS)
 	touch $@
 
-# Size the buffer from its targets, then print its quiescent current with and without the class-AB fault.
-# A stack that lacks headroom makes the sizing exit non-zero; the quiescent table is printed all the same.
+# Size every block from its targets, then print the buffer's quiescent current with and without the class-AB
+# fault. A stack that lacks headroom makes the sizing exit non-zero; every block is sized and the quiescent
+# table is printed all the same.
+BLOCKS := buffer copyamp vtoi
+
 sizes: $(LUT)
-	$(PY) -m visal.sizing design/buffer/targets.toml; status=$$?; \
+	status=0; \
+	for block in $(BLOCKS); do $(PY) -m visal.sizing design/$$block/targets.toml || status=1; done; \
 	$(MAKE) --no-print-directory netlist && $(PY) -m visal.quiescent build/spice/buffer.spice --jobs $(JOBS) || exit 1; \
 	exit $$status
 
-# Netlist the buffer's schematic with the sizes of its sizes file, for simulation and as the LVS reference
+# Netlist each schematic with the sizes of its sizes files, for simulation and as the LVS reference
 netlist: venv
 	$(PY) -m visal.schematic design/buffer/buffer.sch design/buffer/sizes.toml build/spice/buffer.spice
+	$(PY) -m visal.schematic design/copyamp/copyamp.sch design/copyamp/sizes.toml build/spice/copyamp.spice
+	$(PY) -m visal.schematic design/vtoi/vtoi.sch design/vtoi/sizes.toml build/spice/vtoi.spice \
+		--cell buffer=design/buffer/sizes.toml --cell copyamp=design/copyamp/sizes.toml
 
 # Sign off every configuration; a run that ends in FAIL or ERROR exits non-zero.
 # The empty guard rings get DRC and extraction only, because signoff's LVS refuses a cell with no device.

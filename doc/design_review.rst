@@ -222,11 +222,13 @@ replica, and finding 11 could not be run.
        cascoded M2, never from the buffer's output stage; linearity with 30
        mismatch samples at 1.62 V. *Visal architecture, section V-to-I
        converter.*
-     - Not built yet. Current-copy bench at ss_cold and ff_hot
-       (``visal:study:current_copy``); linearity row
-       (``modulator:spec:linearity``); linearity with mismatch at 1.62 V
-       (``visal:study:linearity_mismatch_1v62``); the loop itself
-       (``visal:block:vtoi:copy_loop``).
+     - At schematic level, by the copy bench (``benches/copy.sp``, rows
+       ``copy_error`` and ``copy_nonlinearity``) in ``signoff run
+       signoff/modulator.toml`` of 2026-12-22 at 02:03: at VIN1 = 1.6 V the
+       copy is within -0.145 % at ss_cold and -0.004 % at ff_hot (IOUT at
+       0.6 V), and M1 and M2 stay in saturation. Still open: the linearity
+       row (``modulator:spec:linearity``) and linearity with mismatch at
+       1.62 V (``visal:study:linearity_mismatch_1v62``).
    * - 10
      - **The regulated cascode can't correct the copy at low VIN.** At tt,
        1.8 V and VIN1 = 0.2 V the output PMOS has 1.6 V across it, while the
@@ -239,8 +241,10 @@ replica, and finding 11 could not be run.
      - The copied device and its copy are cascoded alike, so that their
        drains match at every VIN. *Visal architecture, section V-to-I
        converter.*
-     - Not built yet. Current-copy bench at tt from 0.2 V
-       (``visal:study:current_copy``); formula row at tt
+     - At schematic level, by the copy bench in the same run: at tt and
+       VIN1 = 0.2 V the copy is 0.157 % high with IOUT at 0.6 V and 0.152 %
+       with it at 1.0 V, and over 0.2 to 1.6 V it moves by less than 0.02 %
+       between the two at every corner. Still open: the formula row at tt
        (``modulator:spec:formula_match``).
    * - 11
      - **No bench starts the circuit.** A beta multiplier has a stable state
@@ -264,9 +268,13 @@ replica, and finding 11 could not be run.
      - A pfet_01v8 gate capacitor of 2 to 4 pF at the M1 and M2 gates,
        returned to VDD; the copy loop probed at 0.2 and 1.6 V at every
        corner. *Visal architecture, section V-to-I converter.*
-     - Not yet covered. Loop bench, the lower of the two loops' margins
-       (``modulator:spec:phase_margin``, ``visal:bench:loop``); the capacitor
-       (``visal:block:vtoi:compensation``).
+     - At schematic level, by the loop bench (``benches/loop.sp``, row
+       ``phase_margin``, item ``phase_margin/schematic``) in the same run,
+       both loops from 0.2 to 1.6 V by 50 mV at three supplies and five
+       corners. The copy loop, with MC (W = L = 20 µm) behind RZ (about
+       50 kΩ), keeps 78.2° at its worst (sf_cold_high, 1.98 V, VIN 1.6 V).
+       The row is still unmet at 1.62 V, where the buffer loop loses its
+       gain at VIN = 1.6 V (``modulator:spec:phase_margin/schematic``).
    * - 13
      - **The auxiliary amplifier's range fails at the hot corners.** At
        fs_hot_high and VIN1 = 0.2 V a pfet_01v8_lvt pair's source sits at
@@ -277,10 +285,12 @@ replica, and finding 11 could not be run.
        low end and an nfet_01v8_lvt pair for the high end, with headroom
        printed at VM = 0.1 and 0.8 V. *Visal architecture, section V-to-I
        converter.*
-     - Not yet covered. The sizing script and its headroom check exist
-       (``make sizes``, used for the buffer), but the amplifier is not built
-       or sized yet (``visal:block:vtoi:aux_amplifier``); current-copy bench
-       at fs_hot_high and ff_hot (``visal:study:current_copy``).
+     - At schematic level. ``make sizes`` sizes the copy amplifier from
+       ``design/copyamp/targets.toml`` and prints every stack at VM = 0.1
+       and 0.8 V at ss_cold, ff_hot and fs_hot_high; the least headroom is
+       47 mV. The copy bench in the run above holds the copy within 0.25 %
+       at ff_hot and 0.64 % at fs_hot_high at VIN1 = 0.2 V, where VM is
+       0.1 V.
    * - 14
      - **Steering the discharge copy starves its mirror.** The mirror's gate
        falls by 0.2 to 0.3 V in each LOW phase and recharges at the start of
@@ -302,7 +312,13 @@ replica, and finding 11 could not be run.
        up, and the periods also compared with a run started at the DC
        operating point. *Visal architecture, sections V-to-I converter and
        Modulator.*
-     - Not yet covered. The ``startup`` row (``modulator:spec:startup``,
+     - Studied on the converter alone by ``benches/ramp.sp`` (``signoff sim
+       signoff/modulator.toml ramp --schematic``, 2026-12-22): MC returns to
+       VDD and G stays at VDD until the copy amplifier's bias is up. The
+       copy still peaks at 3.4 to 6.4 times its settled value at
+       VIN = 0.2 V, because the buffer's output sits near 1.0 V for about
+       40 µs after the ramp, and settles within 1 % in 56 to 76 µs. Still
+       open: the ``startup`` row (``modulator:spec:startup``,
        ``visal:bench:startup``).
 
 Notes that close with little margin

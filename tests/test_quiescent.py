@@ -1,5 +1,8 @@
-"""Buffer quiescent current and the class-AB fault's copy"""
+"""Quiescent current, the class-AB fault's copy and the model check of the buffer and the V-to-I converter"""
 
+import os
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -87,3 +90,52 @@ def test_buffer_passes_the_model_check_at_every_corner():
     assert netlist.is_file(), "run 'make netlist' first"
     rows = quiescent.table(netlist.read_text(), ROOT / "signoff" / "modulator.limits.toml", ["MNRS", "MPRS"], 4, 4)
     assert sorted(rows) == ["ff_hot", "fs_hot_high", "sf_cold_high", "ss_cold", "tt"]
+
+
+def vtoi_deck(netlist, process, vdd, temp):
+    """An operating point of the V-to-I converter at VIN = 0.2 and 1.6 V, loops joined, IOUT into 0.8 V."""
+    return "\n".join([
+        f"* vtoi model check, {process} {vdd} V {temp} C",
+        f'.lib "{quiescent.models()}" {process}',
+        f".temp {temp}",
+        netlist,
+        f"vdd vdd 0 {vdd}",
+        f"vbias vbias 0 {vdd}",
+        "vpd pd 0 0",
+        "vin vin 0 0.2",
+        "vout iout 0 0.8",
+        "ibuf vbias ibuf 50n",
+        "iamp vbias iamp 50n",
+        "icasc icasc 0 50n",
+        "xdut vdd 0 vin iout pd ibuf iamp icasc bout bout rct rct 0 0 vtoi",
+        ".model dclamp d is=1e-20",
+        *[f"dlow{k} 0 xdut.{net} dclamp\ndhigh{k} xdut.{net} vdd dclamp" for k, net in enumerate(["ram", "vm", "rbm", "rcm"])],
+        ".options noopiter",
+        ".control",
+        "set num_threads=1",
+        "op",
+        'echo "iout_200 = $&i(vout)"',
+        "alter vin dc = 1.6",
+        "op",
+        'echo "iout_1600 = $&i(vout)"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def test_vtoi_passes_the_model_check_at_every_corner(tmp_path):
+    print("the V-to-I converter's netlist runs at every corner of the specification with ngspice's model check on")
+    netlist = ROOT / "build" / "spice" / "vtoi.spice"
+    assert netlist.is_file(), "run 'make netlist' first"
+    for name, process, vdd, temp in quiescent.corners(ROOT / "signoff" / "modulator.limits.toml"):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+        (folder / "check.sp").write_text(vtoi_deck(netlist.read_text(), process, vdd, temp))
+        done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,
+                              env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}, timeout=600)
+        log = done.stdout + done.stderr
+        currents = re.findall(r"^iout_\d+ = (\S+)$", done.stdout, re.MULTILINE)
+        print(f"{name}: IOUT {' and '.join(currents)} A")
+        assert done.returncode == 0 and not re.search(r"\berror\b|\bfatal\b", log, re.IGNORECASE), log[-600:]
+        assert len(currents) == 2 and all(float(value) > 0 for value in currents)

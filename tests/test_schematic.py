@@ -1,4 +1,4 @@
-"""Buffer netlist from its xschem schematic"""
+"""Block netlists from their xschem schematics"""
 
 import re
 from pathlib import Path
@@ -135,3 +135,33 @@ def test_command_line_fails_with_one_line(tmp_path, capsys):
     message = capsys.readouterr().err
     print(message, end="")
     assert message.startswith("visal.schematic: ") and message.count("\n") == 1
+
+
+VTOI = ROOT / "design" / "vtoi" / "vtoi.sch"
+VTOI_CELLS = {"buffer": ROOT / "design" / "buffer" / "sizes.toml",
+              "copyamp": ROOT / "design" / "copyamp" / "sizes.toml"}
+
+
+def test_converter_netlists_with_its_cells(tmp_path):
+    count = netlist(VTOI, ROOT / "design" / "vtoi" / "sizes.toml", tmp_path / "vtoi.spice", VTOI_CELLS)
+    print(f"vtoi with the buffer and the copy amplifier: {count} devices", flush=True)
+    cells = read_subcircuits((tmp_path / "vtoi.spice").read_text())
+    assert sorted(cells) == ["buffer", "copyamp", "vtoi"]
+    assert count == len(cells["buffer"].lines) + len(cells["copyamp"].lines) + len(cells["vtoi"].lines) - 2
+
+
+def test_cell_without_its_sizes_is_refused(tmp_path):
+    print("vtoi netlisted without the copy amplifier's sizes file is refused", flush=True)
+    with pytest.raises(SchematicError, match="copyamp, for which no sizes file"):
+        netlist(VTOI, ROOT / "design" / "vtoi" / "sizes.toml", tmp_path / "vtoi.spice",
+                {"buffer": VTOI_CELLS["buffer"]})
+    assert not (tmp_path / "vtoi.spice").exists()
+
+
+def test_symbol_that_xschem_cannot_find_is_refused(tmp_path):
+    print("a copy of vtoi.sch outside design/ finds no buffer or copyamp symbol and is refused", flush=True)
+    folder = tmp_path / "elsewhere" / "vtoi"
+    folder.mkdir(parents=True)
+    (folder / "vtoi.sch").write_text(VTOI.read_text())
+    with pytest.raises(SchematicError, match="found no symbol"):
+        netlist(folder / "vtoi.sch", ROOT / "design" / "vtoi" / "sizes.toml", tmp_path / "vtoi.spice", VTOI_CELLS)

@@ -24,6 +24,7 @@ KEYS = {
     "pfet_01v8": ("w", "l", "nf"),
     "pfet_01v8_lvt": ("w", "l", "nf"),
     "cap_mim_m3_1": ("w", "l", "mf"),
+    "res_xhigh_po_0p69": ("l",),
 }
 
 # Netlist parameter of each size key in the symbols' lvs_format
@@ -83,13 +84,13 @@ def _size(path, name, key, value):
     return value
 
 
-def tcl_array(sizes):
-    """The Tcl command that sets sizes(NAME,key) for the schematic's tcleval() attributes."""
+def tcl_array(cell, sizes):
+    """The Tcl command that sets CELL(NAME,key) for the tcleval() attributes of the cell's schematic."""
     words = []
     for name, (_, values) in sizes.items():
         for key, value in values.items():
             words.append(f"{name},{key} {value!r}")
-    return "array set sizes {" + " ".join(words) + "}"
+    return f"array set {cell} {{" + " ".join(words) + "}"
 
 
 def kit_xschemrc():
@@ -99,8 +100,8 @@ def kit_xschemrc():
         raise SchematicError(str(error)) from None
 
 
-def run_xschem(schematic, sizes, folder):
-    """xschem's LVS netlist of schematic, with the sizes set as a Tcl array, as text."""
+def run_xschem(schematic, cells, folder):
+    """xschem's LVS netlist of schematic, with each cell's sizes set as a Tcl array named after it, as text."""
     xschem = shutil.which("xschem")
     if xschem is None:
         raise SchematicError("xschem is not on PATH")
@@ -110,13 +111,17 @@ def run_xschem(schematic, sizes, folder):
     home = folder / "home"
     (home / ".xschem").mkdir(parents=True)
 
+    # Search the folder above the schematic's own, so that a block places the project's cells as buffer/buffer.sym
+    design = schematic.resolve().parent.parent
+
     # Keep undo in memory so that runs started in the same second do not collide, and open no bespice port
     tcl = "; ".join([
         "set undo_type memory",
         "set bespice_listen_port {}",
         "set lvs_netlist 1",
         "set top_is_subckt 1",
-        tcl_array(sizes),
+        f"append XSCHEM_LIBRARY_PATH {{:{design}}}",
+        *(tcl_array(cell, sizes) for cell, (_, sizes) in cells.items()),
     ])
     name = f"{schematic.stem}.spice"
     command = [xschem, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile), "--tcl", tcl,
@@ -134,24 +139,45 @@ def run_xschem(schematic, sizes, folder):
         said = [line for line in said if COMPLAINT.search(line)] or said[-1:]
         raise SchematicError(f"xschem wrote no netlist of {schematic} (exit {result.returncode})"
                              + (f": {said[0]}" if said else ""))
-    return written.read_text()
+    text = written.read_text()
+
+    # Refuse a symbol that xschem did not find, because it leaves only a comment where the instance was
+    missing = re.findall(r"^\*\s+\S+\s+-\s+(\S+)\s+IS MISSING", text, re.MULTILINE)
+    if missing:
+        raise SchematicError(f"xschem found no symbol {', '.join(sorted(set(missing)))} for {schematic}")
+    return text
 
 
-def check(text, schematic, sizes_path, sizes):
-    """Every device of xschem's netlist against its entry in the sizes file: the number of devices."""
-    cell = schematic.stem
+def check(text, schematic, cells):
+    """Every device of each cell in xschem's netlist against its cell's sizes file: the number of devices."""
     try:
         subcircuits = read_subcircuits(text)
     except InputError as error:
         raise SchematicError(f"xschem's netlist of {schematic}: {error}") from None
-    if cell not in subcircuits:
-        raise SchematicError(f"xschem's netlist of {schematic} holds no .subckt {cell}")
-    lines = subcircuits[cell].lines
+    unsized = sorted(set(subcircuits) - set(cells))
+    if unsized:
+        raise SchematicError(f"xschem's netlist of {schematic} holds {', '.join(unsized)}, "
+                             f"for which no sizes file was given")
+    count = 0
+    for cell, (sizes_path, sizes) in cells.items():
+        if cell not in subcircuits:
+            raise SchematicError(f"xschem's netlist of {schematic} holds no .subckt {cell}")
+        count += check_cell(subcircuits[cell].lines, schematic, cell, sizes_path, sizes)
+    return count
+
+
+def check_cell(lines, schematic, cell, sizes_path, sizes):
+    """Every device line of one cell against its sizes file: the number of device lines.
+
+    Instances of the project's own cells (a model with no kit prefix) are left to that cell's check.
+    """
+    lines = [(number, words) for number, words in lines
+             if "=" in words[0] or not _is_cell_instance(words)]
 
     # Match instances and entries first, because a size that xschem cannot find breaks its line in pieces
     devices = {words[0][1:]: (number, words) for number, words in lines if "=" not in words[0]}
     if not devices:
-        raise SchematicError(f"xschem's netlist of {schematic} holds no device")
+        raise SchematicError(f"xschem's netlist of {schematic} holds no device in {cell}")
     missing = [name for name in devices if name not in sizes]
     if missing:
         raise SchematicError(f"{sizes_path} has no entry for {', '.join(missing)} of {schematic}")
@@ -186,19 +212,28 @@ def check(text, schematic, sizes_path, sizes):
     return len(lines)
 
 
-def netlist(schematic, sizes, output):
-    """Write xschem's netlist of schematic, with the sizes of the sizes file, to output: the number of devices.
+def _is_cell_instance(words):
+    """Whether a netlist line places one of the project's cells rather than a kit device."""
+    positional = [word for word in words if "=" not in word]
+    return words[0][:1].upper() == "X" and not positional[-1].startswith(KIT_PREFIX)
 
-    A run that fails removes any older output, so that no stale netlist is taken for this one.
+
+def netlist(schematic, sizes, output, cells=None):
+    """Write xschem's netlist of schematic to output: the number of devices.
+
+    sizes is the schematic's own sizes file; cells maps each cell that it places
+    (such as buffer) to that cell's sizes file. A run that fails removes any older
+    output, so that no stale netlist is taken for this one.
     """
-    schematic, sizes_path, output = Path(schematic), Path(sizes), Path(output)
+    schematic, output = Path(schematic), Path(output)
+    paths = {schematic.stem: Path(sizes), **{cell: Path(path) for cell, path in (cells or {}).items()}}
     try:
         if not schematic.is_file():
             raise SchematicError(f"{schematic}: no such schematic")
-        sizes = read_sizes(sizes_path)
+        loaded = {cell: (path, read_sizes(path)) for cell, path in paths.items()}
         with tempfile.TemporaryDirectory(prefix="xschem-") as folder:
-            text = run_xschem(schematic, sizes, Path(folder))
-        count = check(text, schematic, sizes_path, sizes)
+            text = run_xschem(schematic, loaded, Path(folder))
+        count = check(text, schematic, loaded)
     except SchematicError:
         output.unlink(missing_ok=True)
         raise
@@ -213,9 +248,17 @@ def main(argv=None):
     parser.add_argument("schematic", help="the block's xschem schematic")
     parser.add_argument("sizes", help="the block's sizes.toml")
     parser.add_argument("output", help="the SPICE netlist to write")
+    parser.add_argument("--cell", action="append", default=[], metavar="NAME=SIZES",
+                        help="a cell that the schematic places, with its sizes file")
     args = parser.parse_args(argv)
     try:
-        count = netlist(args.schematic, args.sizes, args.output)
+        cells = {}
+        for entry in args.cell:
+            name, equals, path = entry.partition("=")
+            if not equals or not NAME.fullmatch(name) or not path:
+                raise SchematicError(f"--cell {entry}: give NAME=SIZES, such as buffer=design/buffer/sizes.toml")
+            cells[name] = path
+        count = netlist(args.schematic, args.sizes, args.output, cells)
     except SchematicError as error:
         print(f"visal.schematic: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -22,6 +22,9 @@ HEADROOM_CORNERS = (
 GRID = 0.01
 NARROWEST = 0.42
 
+# Resistors that a targets file may place at a given length, in um
+RESISTORS = ("res_xhigh_po_0p69",)
+
 # cap_mim_m3_1 per area and per edge, for the side of a square capacitor
 MIM_AREA = 2.0e-15
 MIM_EDGE = 0.19e-15
@@ -58,7 +61,7 @@ def _number(entry, key, where, default=None):
 
 
 def read_targets(path):
-    """Groups, capacitors, stacks and the fault of a targets file."""
+    """Groups, passives (capacitors and resistors), and stacks of a targets file."""
     path = Path(path)
     try:
         with open(path, "rb") as handle:
@@ -115,17 +118,28 @@ def read_targets(path):
         value = _number(entry, "value", where)
         if not entry.get("devices"):
             raise SizingError(f"{where}: 'devices' must list instance names")
-        capacitors.append((entry["name"], list(entry["devices"]), value))
+        capacitors.append((entry["name"], list(entry["devices"]), "cap_mim_m3_1", value))
+    resistors = []
+    for entry in data.get("resistor", []):
+        where = f"{path}: resistor {entry.get('name')}"
+        if entry.get("model") not in RESISTORS or not entry.get("devices"):
+            raise SizingError(f"{where}: give a model of {', '.join(RESISTORS)} and 'devices'")
+        resistors.append((entry["name"], list(entry["devices"]), entry["model"], _number(entry, "l", where)))
     stacks = []
     for entry in data.get("stack", []):
         if not entry.get("name") or not entry.get("terms"):
             raise SizingError(f"{path}: every stack needs a name and terms")
-        stacks.append((entry["name"], list(entry["terms"])))
-    names = [d for g in groups.values() for d in g.devices] + [d for _, ds, _ in capacitors for d in ds]
+        at = entry.get("at", {})
+        where = f"{path}: stack {entry['name']}"
+        if not isinstance(at, dict) or not all(isinstance(v, list) and v for v in at.values()):
+            raise SizingError(f"{where}: 'at' must give each of its names a list of values")
+        at = {key: [_number({key: value}, key, where) for value in values] for key, values in at.items()}
+        stacks.append((entry["name"], list(entry["terms"]), at))
+    names = ([d for g in groups.values() for d in g.devices] + [d for _, ds, _, _ in capacitors + resistors for d in ds])
     doubled = sorted({d for d in names if names.count(d) > 1})
     if doubled:
         raise SizingError(f"{path}: instances in more than one group: {', '.join(doubled)}")
-    return data, groups, capacitors, stacks
+    return data, groups, capacitors + resistors, stacks
 
 
 def snap(width):
@@ -142,11 +156,12 @@ def mim_side(value):
     return side
 
 
-def term_value(term, groups, corner, vdd, folder=None):
+def term_value(term, groups, corner, vdd, folder=None, values=None):
     """One signed term of a stack or gate target.
 
-    A term is vdd, a number, or vgs:GROUP or vdsat:GROUP, optionally at another
-    bias than the group's own, as in vgs:in_p@vsb=1.2 or vdsat:tail_n@vds=0.2.
+    A term is vdd, a number, a name of the stack's own values (such as vm), or
+    vgs:GROUP or vdsat:GROUP, optionally at another bias or current than the
+    group's own, as in vgs:in_p@vsb=1.2, vdsat:tail_n@vds=0.2 or vgs:m1@id=1e-7.
     """
     if isinstance(term, (int, float)) and not isinstance(term, bool):
         return float(term)
@@ -156,6 +171,8 @@ def term_value(term, groups, corner, vdd, folder=None):
     word, _, bias = term.lstrip("+-").partition("@")
     if word == "vdd" and not bias:
         return sign * vdd
+    if values and word in values and not bias:
+        return sign * values[word]
     kind, _, name = word.partition(":")
     if kind not in ("vgs", "vdsat") or name not in groups:
         raise SizingError(f"term {term!r} names no vgs or vdsat of a known group")
@@ -169,14 +186,16 @@ def term_value(term, groups, corner, vdd, folder=None):
     try:
         value = float(value)
     except ValueError:
-        raise SizingError(f"term {term!r}: the bias must read vsb=V or vds=V") from None
-    if key not in ("vsb", "vds") or group.current <= 0:
-        raise SizingError(f"term {term!r}: the bias must read vsb=V or vds=V on a biased group")
+        raise SizingError(f"term {term!r}: the bias must read vsb=V, vds=V or id=A") from None
+    if key not in ("vsb", "vds", "id") or group.current <= 0 or (key == "id" and value <= 0):
+        raise SizingError(f"term {term!r}: the bias must read vsb=V, vds=V or id=A on a biased group")
     table = dict((c, t) for c, t, _ in HEADROOM_CORNERS).get(corner, corner)
     drain = value if key == "vds" else group.drain
     other = Group(**{**group.__dict__, "drain": drain, "points": {}})
     if key == "vsb":
         other.source_bulk = value
+    if key == "id":
+        other.current = value
     return sign * getattr(solve_point(other, table, folder), kind)
 
 
@@ -254,12 +273,32 @@ def evaluate(groups, folder=None):
     return groups
 
 
+def settings(at):
+    """Every combination of a stack's own values, as dictionaries; one empty one where it has none."""
+    combinations = [{}]
+    for key, values in at.items():
+        combinations = [{**c, key: v} for c in combinations for v in values]
+    return combinations
+
+
 def headroom(stacks, groups, folder=None):
-    """Headroom in V of every stack at every headroom corner: [(stack, corner, volts)]."""
+    """Headroom in V of every stack at every headroom corner: [(stack, corner, volts)].
+
+    A stack is (name, terms) or (name, terms, at), where at gives values of its own
+    names, such as {"vm": [0.1, 0.8]}; the stack is then judged at each, and its row
+    is named with the values, as in "PMOS pair tail (vm = 0.1 V)".
+    """
     rows = []
-    for name, terms in stacks:
-        for corner, _, vdd in HEADROOM_CORNERS:
-            rows.append((name, corner, sum(term_value(t, groups, corner, vdd, folder) for t in terms)))
+    for stack in stacks:
+        name, terms = stack[:2]
+        at = stack[2] if len(stack) > 2 else {}
+        for values in settings(at):
+            label = name
+            if values:
+                label += " (" + ", ".join(f"{key} = {value:g} V" for key, value in values.items()) + ")"
+            for corner, _, vdd in HEADROOM_CORNERS:
+                volts = sum(term_value(t, groups, corner, vdd, folder, values) for t in terms)
+                rows.append((label, corner, volts))
     return rows
 
 
@@ -275,7 +314,7 @@ def worst(rows):
     return min(rows, key=lambda row: row[2])
 
 
-def write_sizes(path, targets, groups, capacitors):
+def write_sizes(path, targets, groups, passives):
     lines = [
         f"# Generated by python -m visal.sizing {targets}: edit the targets and run make sizes",
         "",
@@ -284,10 +323,15 @@ def write_sizes(path, targets, groups, capacitors):
         for device in group.devices:
             lines += [f"[{device}]", f'model = "{group.model}"', f"w = {group.width:.2f}",
                       f"l = {group.length:g}", "nf = 1", ""]
-    for _, devices, value in capacitors:
+    for _, devices, model, value in passives:
+
+        # A resistor is given by its length, a MiM capacitor by its value as a square
+        if model in RESISTORS:
+            lines += [line for device in devices for line in (f"[{device}]", f'model = "{model}"', f"l = {value:g}", "")]
+            continue
         side = mim_side(value)
         for device in devices:
-            lines += [f"[{device}]", 'model = "cap_mim_m3_1"', f"w = {side:.2f}", f"l = {side:.2f}", ""]
+            lines += [f"[{device}]", f'model = "{model}"', f"w = {side:.2f}", f"l = {side:.2f}", ""]
     Path(path).write_text("\n".join(lines))
 
 
@@ -304,10 +348,10 @@ def report(groups, rows):
                   f"{group.current * 1e9:7.1f} {corner:<12} {point.vgs:6.3f} {point.vt:6.3f} "
                   f"{point.gm_id:6.1f} {point.gain:7.0f} {point.vdsat:7.3f}")
     print()
-    print(f"{'stack':<46} {'corner':<12} {'headroom V':>10}")
+    print(f"{'stack':<58} {'corner':<12} {'headroom V':>10}")
     for name, corner, volts in rows:
         flag = "" if volts >= 0 else "  LACKS HEADROOM"
-        print(f"{name:<46} {corner:<12} {volts:10.3f}{flag}")
+        print(f"{name:<58} {corner:<12} {volts:10.3f}{flag}")
 
 
 def main(argv=None):
@@ -319,10 +363,10 @@ def main(argv=None):
     targets = Path(args.targets)
     out = Path(args.out) if args.out else targets.with_name("sizes.toml")
     try:
-        _, groups, capacitors, stacks = read_targets(targets)
+        _, groups, passives, stacks = read_targets(targets)
         print(f"sizing {targets}: {len(groups)} groups at tt", flush=True)
         size(groups, args.lut)
-        write_sizes(out, targets.as_posix(), groups, capacitors)
+        write_sizes(out, targets.as_posix(), groups, passives)
         print(f"wrote {out}", flush=True)
         print("operating points at the headroom corners", flush=True)
         evaluate(groups, args.lut)

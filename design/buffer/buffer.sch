@@ -301,463 +301,463 @@ N 3000 -400 3000 -360 {lab=GN}
 N 2820 -490 2820 -460 {lab=OUT}
 N 3000 -490 3000 -460 {lab=OUT}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -680 0 0 {name=MP0A
-W="tcleval($sizes(MP0A,w))"
-L="tcleval($sizes(MP0A,l))"
-nf="tcleval($sizes(MP0A,nf))"
+W="tcleval($buffer(MP0A,w))"
+L="tcleval($buffer(MP0A,l))"
+nf="tcleval($buffer(MP0A,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 280 -680 0 0 {name=MP0B
-W="tcleval($sizes(MP0B,w))"
-L="tcleval($sizes(MP0B,l))"
-nf="tcleval($sizes(MP0B,nf))"
+W="tcleval($buffer(MP0B,w))"
+L="tcleval($buffer(MP0B,l))"
+nf="tcleval($buffer(MP0B,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 460 -680 0 0 {name=MP0C
-W="tcleval($sizes(MP0C,w))"
-L="tcleval($sizes(MP0C,l))"
-nf="tcleval($sizes(MP0C,nf))"
+W="tcleval($buffer(MP0C,w))"
+L="tcleval($buffer(MP0C,l))"
+nf="tcleval($buffer(MP0C,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -560 0 0 {name=MP1
-W="tcleval($sizes(MP1,w))"
-L="tcleval($sizes(MP1,l))"
-nf="tcleval($sizes(MP1,nf))"
+W="tcleval($buffer(MP1,w))"
+L="tcleval($buffer(MP1,l))"
+nf="tcleval($buffer(MP1,nf))"
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -560 0 1 {name=MP2
-W="tcleval($sizes(MP2,w))"
-L="tcleval($sizes(MP2,l))"
-nf="tcleval($sizes(MP2,nf))"
+W="tcleval($buffer(MP2,w))"
+L="tcleval($buffer(MP2,l))"
+nf="tcleval($buffer(MP2,nf))"
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 -320 0 0 {name=MN1
-W="tcleval($sizes(MN1,w))"
-L="tcleval($sizes(MN1,l))"
-nf="tcleval($sizes(MN1,nf))"
+W="tcleval($buffer(MN1,w))"
+L="tcleval($buffer(MN1,l))"
+nf="tcleval($buffer(MN1,nf))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -320 0 1 {name=MN2
-W="tcleval($sizes(MN2,w))"
-L="tcleval($sizes(MN2,l))"
-nf="tcleval($sizes(MN2,nf))"
+W="tcleval($buffer(MN2,w))"
+L="tcleval($buffer(MN2,l))"
+nf="tcleval($buffer(MN2,nf))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MN0A
-W="tcleval($sizes(MN0A,w))"
-L="tcleval($sizes(MN0A,l))"
-nf="tcleval($sizes(MN0A,nf))"
+W="tcleval($buffer(MN0A,w))"
+L="tcleval($buffer(MN0A,l))"
+nf="tcleval($buffer(MN0A,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 280 -200 0 0 {name=MN0B
-W="tcleval($sizes(MN0B,w))"
-L="tcleval($sizes(MN0B,l))"
-nf="tcleval($sizes(MN0B,nf))"
+W="tcleval($buffer(MN0B,w))"
+L="tcleval($buffer(MN0B,l))"
+nf="tcleval($buffer(MN0B,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 0 {name=MN0C
-W="tcleval($sizes(MN0C,w))"
-L="tcleval($sizes(MN0C,l))"
-nf="tcleval($sizes(MN0C,nf))"
+W="tcleval($buffer(MN0C,w))"
+L="tcleval($buffer(MN0C,l))"
+nf="tcleval($buffer(MN0C,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=MP3A
-W="tcleval($sizes(MP3A,w))"
-L="tcleval($sizes(MP3A,l))"
-nf="tcleval($sizes(MP3A,nf))"
+W="tcleval($buffer(MP3A,w))"
+L="tcleval($buffer(MP3A,l))"
+nf="tcleval($buffer(MP3A,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 880 -700 0 0 {name=MP3B
-W="tcleval($sizes(MP3B,w))"
-L="tcleval($sizes(MP3B,l))"
-nf="tcleval($sizes(MP3B,nf))"
+W="tcleval($buffer(MP3B,w))"
+L="tcleval($buffer(MP3B,l))"
+nf="tcleval($buffer(MP3B,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1060 -700 0 0 {name=MP3C
-W="tcleval($sizes(MP3C,w))"
-L="tcleval($sizes(MP3C,l))"
-nf="tcleval($sizes(MP3C,nf))"
+W="tcleval($buffer(MP3C,w))"
+L="tcleval($buffer(MP3C,l))"
+nf="tcleval($buffer(MP3C,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1460 -700 0 0 {name=MP4A
-W="tcleval($sizes(MP4A,w))"
-L="tcleval($sizes(MP4A,l))"
-nf="tcleval($sizes(MP4A,nf))"
+W="tcleval($buffer(MP4A,w))"
+L="tcleval($buffer(MP4A,l))"
+nf="tcleval($buffer(MP4A,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1640 -700 0 0 {name=MP4B
-W="tcleval($sizes(MP4B,w))"
-L="tcleval($sizes(MP4B,l))"
-nf="tcleval($sizes(MP4B,nf))"
+W="tcleval($buffer(MP4B,w))"
+L="tcleval($buffer(MP4B,l))"
+nf="tcleval($buffer(MP4B,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -700 0 0 {name=MP4C
-W="tcleval($sizes(MP4C,w))"
-L="tcleval($sizes(MP4C,l))"
-nf="tcleval($sizes(MP4C,nf))"
+W="tcleval($buffer(MP4C,w))"
+L="tcleval($buffer(MP4C,l))"
+nf="tcleval($buffer(MP4C,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -580 0 1 {name=MP5
-W="tcleval($sizes(MP5,w))"
-L="tcleval($sizes(MP5,l))"
-nf="tcleval($sizes(MP5,nf))"
+W="tcleval($buffer(MP5,w))"
+L="tcleval($buffer(MP5,l))"
+nf="tcleval($buffer(MP5,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1740 -580 0 0 {name=MP6
-W="tcleval($sizes(MP6,w))"
-L="tcleval($sizes(MP6,l))"
-nf="tcleval($sizes(MP6,nf))"
+W="tcleval($buffer(MP6,w))"
+L="tcleval($buffer(MP6,l))"
+nf="tcleval($buffer(MP6,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -340 0 1 {name=MN5
-W="tcleval($sizes(MN5,w))"
-L="tcleval($sizes(MN5,l))"
-nf="tcleval($sizes(MN5,nf))"
+W="tcleval($buffer(MN5,w))"
+L="tcleval($buffer(MN5,l))"
+nf="tcleval($buffer(MN5,nf))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 -340 0 0 {name=MN6
-W="tcleval($sizes(MN6,w))"
-L="tcleval($sizes(MN6,l))"
-nf="tcleval($sizes(MN6,nf))"
+W="tcleval($buffer(MN6,w))"
+L="tcleval($buffer(MN6,l))"
+nf="tcleval($buffer(MN6,nf))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -460 0 0 {name=MPAB1
-W="tcleval($sizes(MPAB1,w))"
-L="tcleval($sizes(MPAB1,l))"
-nf="tcleval($sizes(MPAB1,nf))"
+W="tcleval($buffer(MPAB1,w))"
+L="tcleval($buffer(MPAB1,l))"
+nf="tcleval($buffer(MPAB1,nf))"
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -460 0 0 {name=MPAB2
-W="tcleval($sizes(MPAB2,w))"
-L="tcleval($sizes(MPAB2,l))"
-nf="tcleval($sizes(MPAB2,nf))"
+W="tcleval($buffer(MPAB2,w))"
+L="tcleval($buffer(MPAB2,l))"
+nf="tcleval($buffer(MPAB2,nf))"
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 -460 0 0 {name=MNAB1
-W="tcleval($sizes(MNAB1,w))"
-L="tcleval($sizes(MNAB1,l))"
-nf="tcleval($sizes(MNAB1,nf))"
+W="tcleval($buffer(MNAB1,w))"
+L="tcleval($buffer(MNAB1,l))"
+nf="tcleval($buffer(MNAB1,nf))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 -460 0 0 {name=MNAB2
-W="tcleval($sizes(MNAB2,w))"
-L="tcleval($sizes(MNAB2,l))"
-nf="tcleval($sizes(MNAB2,nf))"
+W="tcleval($buffer(MNAB2,w))"
+L="tcleval($buffer(MNAB2,l))"
+nf="tcleval($buffer(MNAB2,nf))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 -580 0 0 {name=MPO
-W="tcleval($sizes(MPO,w))"
-L="tcleval($sizes(MPO,l))"
-nf="tcleval($sizes(MPO,nf))"
+W="tcleval($buffer(MPO,w))"
+L="tcleval($buffer(MPO,l))"
+nf="tcleval($buffer(MPO,nf))"
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 -340 0 0 {name=MNO
-W="tcleval($sizes(MNO,w))"
-L="tcleval($sizes(MNO,l))"
-nf="tcleval($sizes(MNO,nf))"
+W="tcleval($buffer(MNO,w))"
+L="tcleval($buffer(MNO,l))"
+nf="tcleval($buffer(MNO,nf))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 -430 0 0 {name=C1
 model=cap_mim_m3_1
-W="tcleval($sizes(C1,w))"
-L="tcleval($sizes(C1,l))"
-MF="tcleval($sizes(C1,mf))"
+W="tcleval($buffer(C1,w))"
+L="tcleval($buffer(C1,l))"
+MF="tcleval($buffer(C1,mf))"
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 -430 0 0 {name=C2
 model=cap_mim_m3_1
-W="tcleval($sizes(C2,w))"
-L="tcleval($sizes(C2,l))"
-MF="tcleval($sizes(C2,mf))"
+W="tcleval($buffer(C2,w))"
+L="tcleval($buffer(C2,l))"
+MF="tcleval($buffer(C2,mf))"
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 -220 0 0 {name=MN3A
-W="tcleval($sizes(MN3A,w))"
-L="tcleval($sizes(MN3A,l))"
-nf="tcleval($sizes(MN3A,nf))"
+W="tcleval($buffer(MN3A,w))"
+L="tcleval($buffer(MN3A,l))"
+nf="tcleval($buffer(MN3A,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 880 -220 0 0 {name=MN3B
-W="tcleval($sizes(MN3B,w))"
-L="tcleval($sizes(MN3B,l))"
-nf="tcleval($sizes(MN3B,nf))"
+W="tcleval($buffer(MN3B,w))"
+L="tcleval($buffer(MN3B,l))"
+nf="tcleval($buffer(MN3B,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -220 0 0 {name=MN3C
-W="tcleval($sizes(MN3C,w))"
-L="tcleval($sizes(MN3C,l))"
-nf="tcleval($sizes(MN3C,nf))"
+W="tcleval($buffer(MN3C,w))"
+L="tcleval($buffer(MN3C,l))"
+nf="tcleval($buffer(MN3C,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -220 0 0 {name=MN4A
-W="tcleval($sizes(MN4A,w))"
-L="tcleval($sizes(MN4A,l))"
-nf="tcleval($sizes(MN4A,nf))"
+W="tcleval($buffer(MN4A,w))"
+L="tcleval($buffer(MN4A,l))"
+nf="tcleval($buffer(MN4A,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1640 -220 0 0 {name=MN4B
-W="tcleval($sizes(MN4B,w))"
-L="tcleval($sizes(MN4B,l))"
-nf="tcleval($sizes(MN4B,nf))"
+W="tcleval($buffer(MN4B,w))"
+L="tcleval($buffer(MN4B,l))"
+nf="tcleval($buffer(MN4B,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1820 -220 0 0 {name=MN4C
-W="tcleval($sizes(MN4C,w))"
-L="tcleval($sizes(MN4C,l))"
-nf="tcleval($sizes(MN4C,nf))"
+W="tcleval($buffer(MN4C,w))"
+L="tcleval($buffer(MN4C,l))"
+nf="tcleval($buffer(MN4C,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 100 380 0 0 {name=MNB0
-W="tcleval($sizes(MNB0,w))"
-L="tcleval($sizes(MNB0,l))"
-nf="tcleval($sizes(MNB0,nf))"
+W="tcleval($buffer(MNB0,w))"
+L="tcleval($buffer(MNB0,l))"
+nf="tcleval($buffer(MNB0,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 300 180 0 0 {name=MPB0
-W="tcleval($sizes(MPB0,w))"
-L="tcleval($sizes(MPB0,l))"
-nf="tcleval($sizes(MPB0,nf))"
+W="tcleval($buffer(MPB0,w))"
+L="tcleval($buffer(MPB0,l))"
+nf="tcleval($buffer(MPB0,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=MNB1
-W="tcleval($sizes(MNB1,w))"
-L="tcleval($sizes(MNB1,l))"
-nf="tcleval($sizes(MNB1,nf))"
+W="tcleval($buffer(MNB1,w))"
+L="tcleval($buffer(MNB1,l))"
+nf="tcleval($buffer(MNB1,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 180 0 0 {name=MPC1
-W="tcleval($sizes(MPC1,w))"
-L="tcleval($sizes(MPC1,l))"
-nf="tcleval($sizes(MPC1,nf))"
+W="tcleval($buffer(MPC1,w))"
+L="tcleval($buffer(MPC1,l))"
+nf="tcleval($buffer(MPC1,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 380 0 0 {name=MNC0
-W="tcleval($sizes(MNC0,w))"
-L="tcleval($sizes(MNC0,l))"
-nf="tcleval($sizes(MNC0,nf))"
+W="tcleval($buffer(MNC0,w))"
+L="tcleval($buffer(MNC0,l))"
+nf="tcleval($buffer(MNC0,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 700 180 0 0 {name=MPC0
-W="tcleval($sizes(MPC0,w))"
-L="tcleval($sizes(MPC0,l))"
-nf="tcleval($sizes(MPC0,nf))"
+W="tcleval($buffer(MPC0,w))"
+L="tcleval($buffer(MPC0,l))"
+nf="tcleval($buffer(MPC0,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 380 0 0 {name=MNC1
-W="tcleval($sizes(MNC1,w))"
-L="tcleval($sizes(MNC1,l))"
-nf="tcleval($sizes(MNC1,nf))"
+W="tcleval($buffer(MNC1,w))"
+L="tcleval($buffer(MNC1,l))"
+nf="tcleval($buffer(MNC1,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 180 0 0 {name=MPR1
-W="tcleval($sizes(MPR1,w))"
-L="tcleval($sizes(MPR1,l))"
-nf="tcleval($sizes(MPR1,nf))"
+W="tcleval($buffer(MPR1,w))"
+L="tcleval($buffer(MPR1,l))"
+nf="tcleval($buffer(MPR1,nf))"
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 280 0 0 {name=MPR2
-W="tcleval($sizes(MPR2,w))"
-L="tcleval($sizes(MPR2,l))"
-nf="tcleval($sizes(MPR2,nf))"
+W="tcleval($buffer(MPR2,w))"
+L="tcleval($buffer(MPR2,l))"
+nf="tcleval($buffer(MPR2,nf))"
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1000 380 0 0 {name=MNRS
-W="tcleval($sizes(MNRS,w))"
-L="tcleval($sizes(MNRS,l))"
-nf="tcleval($sizes(MNRS,nf))"
+W="tcleval($buffer(MNRS,w))"
+L="tcleval($buffer(MNRS,l))"
+nf="tcleval($buffer(MNRS,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1240 180 0 0 {name=MPRS
-W="tcleval($sizes(MPRS,w))"
-L="tcleval($sizes(MPRS,l))"
-nf="tcleval($sizes(MPRS,nf))"
+W="tcleval($buffer(MPRS,w))"
+L="tcleval($buffer(MPRS,l))"
+nf="tcleval($buffer(MPRS,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 280 0 0 {name=MNR2
-W="tcleval($sizes(MNR2,w))"
-L="tcleval($sizes(MNR2,l))"
-nf="tcleval($sizes(MNR2,nf))"
+W="tcleval($buffer(MNR2,w))"
+L="tcleval($buffer(MNR2,l))"
+nf="tcleval($buffer(MNR2,nf))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 380 0 0 {name=MNR1
-W="tcleval($sizes(MNR1,w))"
-L="tcleval($sizes(MNR1,l))"
-nf="tcleval($sizes(MNR1,nf))"
+W="tcleval($buffer(MNR1,w))"
+L="tcleval($buffer(MNR1,l))"
+nf="tcleval($buffer(MNR1,nf))"
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1500 180 0 0 {name=MPI
-W="tcleval($sizes(MPI,w))"
-L="tcleval($sizes(MPI,l))"
-nf="tcleval($sizes(MPI,nf))"
+W="tcleval($buffer(MPI,w))"
+L="tcleval($buffer(MPI,l))"
+nf="tcleval($buffer(MPI,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1500 380 0 0 {name=MNI
-W="tcleval($sizes(MNI,w))"
-L="tcleval($sizes(MNI,l))"
-nf="tcleval($sizes(MNI,nf))"
+W="tcleval($buffer(MNI,w))"
+L="tcleval($buffer(MNI,l))"
+nf="tcleval($buffer(MNI,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1720 180 0 0 {name=MPS1
-W="tcleval($sizes(MPS1,w))"
-L="tcleval($sizes(MPS1,l))"
-nf="tcleval($sizes(MPS1,nf))"
+W="tcleval($buffer(MPS1,w))"
+L="tcleval($buffer(MPS1,l))"
+nf="tcleval($buffer(MPS1,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1900 180 0 0 {name=MPS2
-W="tcleval($sizes(MPS2,w))"
-L="tcleval($sizes(MPS2,l))"
-nf="tcleval($sizes(MPS2,nf))"
+W="tcleval($buffer(MPS2,w))"
+L="tcleval($buffer(MPS2,l))"
+nf="tcleval($buffer(MPS2,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2080 180 0 0 {name=MPS3
-W="tcleval($sizes(MPS3,w))"
-L="tcleval($sizes(MPS3,l))"
-nf="tcleval($sizes(MPS3,nf))"
+W="tcleval($buffer(MPS3,w))"
+L="tcleval($buffer(MPS3,l))"
+nf="tcleval($buffer(MPS3,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2260 180 0 0 {name=MPS4
-W="tcleval($sizes(MPS4,w))"
-L="tcleval($sizes(MPS4,l))"
-nf="tcleval($sizes(MPS4,nf))"
+W="tcleval($buffer(MPS4,w))"
+L="tcleval($buffer(MPS4,l))"
+nf="tcleval($buffer(MPS4,nf))"
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1720 380 0 0 {name=MNS1
-W="tcleval($sizes(MNS1,w))"
-L="tcleval($sizes(MNS1,l))"
-nf="tcleval($sizes(MNS1,nf))"
+W="tcleval($buffer(MNS1,w))"
+L="tcleval($buffer(MNS1,l))"
+nf="tcleval($buffer(MNS1,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1900 380 0 0 {name=MNS2
-W="tcleval($sizes(MNS2,w))"
-L="tcleval($sizes(MNS2,l))"
-nf="tcleval($sizes(MNS2,nf))"
+W="tcleval($buffer(MNS2,w))"
+L="tcleval($buffer(MNS2,l))"
+nf="tcleval($buffer(MNS2,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2080 380 0 0 {name=MNS3
-W="tcleval($sizes(MNS3,w))"
-L="tcleval($sizes(MNS3,l))"
-nf="tcleval($sizes(MNS3,nf))"
+W="tcleval($buffer(MNS3,w))"
+L="tcleval($buffer(MNS3,l))"
+nf="tcleval($buffer(MNS3,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2260 380 0 0 {name=MNS4
-W="tcleval($sizes(MNS4,w))"
-L="tcleval($sizes(MNS4,l))"
-nf="tcleval($sizes(MNS4,nf))"
+W="tcleval($buffer(MNS4,w))"
+L="tcleval($buffer(MNS4,l))"
+nf="tcleval($buffer(MNS4,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2440 380 0 0 {name=MNS5
-W="tcleval($sizes(MNS5,w))"
-L="tcleval($sizes(MNS5,l))"
-nf="tcleval($sizes(MNS5,nf))"
+W="tcleval($buffer(MNS5,w))"
+L="tcleval($buffer(MNS5,l))"
+nf="tcleval($buffer(MNS5,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -864,16 +864,16 @@ C {devices/ipin.sym} -160 -560 0 0 {name=p6 lab=IBIAS}
 C {devices/ipin.sym} -160 -520 0 0 {name=p7 lab=PD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 -430 0 0 {name=C3
 model=cap_mim_m3_1
-W="tcleval($sizes(C3,w))"
-L="tcleval($sizes(C3,l))"
-MF="tcleval($sizes(C3,mf))"
+W="tcleval($buffer(C3,w))"
+L="tcleval($buffer(C3,l))"
+MF="tcleval($buffer(C3,mf))"
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -430 0 0 {name=C4
 model=cap_mim_m3_1
-W="tcleval($sizes(C4,w))"
-L="tcleval($sizes(C4,l))"
-MF="tcleval($sizes(C4,mf))"
+W="tcleval($buffer(C4,w))"
+L="tcleval($buffer(C4,l))"
+MF="tcleval($buffer(C4,mf))"
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2820 -490 0 0 {name=l190 sig_type=std_logic lab=OUT}

@@ -7,8 +7,8 @@ E {}
 T {W is typed as an expression, which the netlist step must refuse} -100 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 W="2*wunit"
-L="tcleval($sizes(M1,l))"
-nf="tcleval($sizes(M1,nf))"
+L="tcleval($expression(M1,l))"
+nf="tcleval($expression(M1,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X

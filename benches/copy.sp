@@ -1,0 +1,63 @@
+* V-to-I converter current copy: IOUT against VIN RB / ((RA + RB) RC), VIN 0.2 to 1.6 V, IOUT held at 0.6 and 1.0 V
+
+Xdut vdd 0 vin iout pd ibuf iamp icasc bout bout rct rct strb rcb vtoi
+Vsupply vdd 0 {vdd}
+Vpd pd 0 0
+Vin vin 0 0.2
+Vout iout 0 0.6
+
+* Bias currents from their own rail, so that the supply current is the cell's own
+Vbias vbias 0 {vdd}
+Ibuf vbias ibuf 50n
+Iamp vbias iamp 50n
+Icasc icasc 0 50n
+
+* The string and RC return through ammeters
+Vstring strb 0 0
+Vrc rcb 0 0
+
+* Diode clamps on the resistor nodes, off between -0.3 V and VDD + 0.3 V. Without them Newton can settle
+* on a false solution with these nodes near 1 kV, where the kit's voltage coefficient makes the body
+* negative. The inner nodes of the string and of RC are reached by their names in the cell.
+.model dclamp d is=1e-20
+Vclamphigh clamphigh 0 {vdd + 0.3}
+Vclamplow clamplow 0 -0.3
+Dhigh1 bout clamphigh dclamp
+Dhigh2 xdut.ram clamphigh dclamp
+Dhigh3 xdut.vm clamphigh dclamp
+Dhigh4 xdut.rbm clamphigh dclamp
+Dhigh5 rct clamphigh dclamp
+Dhigh6 xdut.rcm clamphigh dclamp
+Dlow1 clamplow bout dclamp
+Dlow2 clamplow xdut.ram dclamp
+Dlow3 clamplow xdut.vm dclamp
+Dlow4 clamplow xdut.rbm dclamp
+Dlow5 clamplow rct dclamp
+Dlow6 clamplow xdut.rcm dclamp
+
+* Go straight to gmin stepping: a plain Newton start can run the resistor nodes far enough out to overflow
+* the kit's resistor expression, which ngspice reports as an error
+.options noopiter
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Sweep VIN by 50 mV at each held IOUT voltage, and write the table that python -m visal.copybench reads
+foreach held 600 1000
+  let volts = $held / 1000
+  alter vout dc = $&volts
+  dc vin 0.2 1.6 0.05
+  let string_a = i(vstring)
+  let rc_a = i(vrc)
+  let iout_a = i(vout)
+  let supply_a = -i(vsupply)
+  let bout_v = v(bout)
+  let vm_v = v(xdut.vm)
+  let rct_v = v(rct)
+  wrdata copy_{$held}mv.txt bout_v vm_v rct_v string_a rc_a iout_a supply_a
+  echo "wrote copy_{$held}mv.txt"
+end
+.endc
+.end

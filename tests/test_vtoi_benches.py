@@ -1,0 +1,164 @@
+"""V-to-I converter benches on written netlists"""
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from test_buffer_benches import ROOT, models, run_deck, two_pole_margin
+
+CASES = Path(__file__).resolve().parent / "cases" / "vtoi"
+
+# Copy case: string and RC in ohms, the copy's gain error and its square term in A/V^2
+RA, RB, RC = 1.1e6, 0.9e6, 1.0e6
+GAIN_ERROR, SQUARE = -0.04, 10e-9
+
+# Copy bench sweep
+STEPS, STEP = 28, 0.05
+SWEEP = [round(0.2 + STEP * k, 2) for k in range(STEPS + 1)]
+
+# Loop cases: A0, R1, C1, R2, C2 of each loop
+BUFFER_LOOP = (1000, 1e6, 1.6e-9, 1e5, 18e-12)
+COPY_LOOP = (2000, 1e6, 16e-9, 1e5, 30e-12)
+LOOP_INPUTS = list(range(200, 1650, 50))
+
+
+def run_bench(folder, bench, netlist, wanted, vdd=1.8):
+    """Run a V-to-I bench at tt on a netlist, with its title line replaced."""
+    body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
+    return run_deck(folder, f"* {bench} under test\n.lib {models()} tt\n.param vdd={vdd}\n{netlist}\n{body}", wanted)
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def ideal_current(vin):
+    return vin * RB / ((RA + RB) * RC)
+
+
+def copy_current(vin, gain_error, square):
+    return (1 + gain_error) * ideal_current(vin) + square * vin ** 2
+
+
+def worked_copy(gain_error, square):
+    """Signed worst copy error and nonlinearity in percent over the bench's sweep, worked by hand."""
+    # The error is e + s VIN / k with k = RB / ((RA + RB) RC), linear in VIN, so its worst lies at an end
+    ends = [100 * (copy_current(vin, gain_error, square) / ideal_current(vin) - 1) for vin in (SWEEP[0], SWEEP[-1])]
+    error = max(ends, key=abs)
+
+    # Write VIN = c + h t with t = -m to m (h = 50 mV, m = 14). The line takes up the constant and the t term of
+    # s VIN^2 = s (c^2 + 2 c h t + h^2 t^2), and t^2 is even, so no part of it lies along t. The residual is then
+    # s h^2 (t^2 - m (m + 1) / 3), m (m + 1) / 3 being the mean of t^2. It is largest at the ends, where it is
+    # s h^2 m (2m - 1) / 3 = 0.315 s, because 2m - 1 > m + 1.
+    m = STEPS // 2
+    residual = abs(square) * STEP ** 2 * m * (2 * m - 1) / 3
+    return error, 100 * residual / copy_current(SWEEP[-1], gain_error, square)
+
+
+def reader_figures(folder):
+    """Figures that python -m visal.copybench prints for a folder, run from the repository as sign-off runs it."""
+    done = subprocess.run([sys.executable, "-m", "visal.copybench", str(folder)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
+def test_copy_gain_error_and_square_term(tmp_path):
+    error, line = worked_copy(GAIN_ERROR, SQUARE)
+    print(f"copy bench on copy_gain_and_square.spice, worked error {error:.5f} %, nonlinearity {line:.5f} %")
+
+    # Check that a slip of sign or a factor of 2 in e or in s moves both figures out of the 2 % band, so that
+    # such a slip in the bench or the reader fails this test. A figure off by a factor of 2 fails it anyway.
+    for slip in ((-GAIN_ERROR, SQUARE), (GAIN_ERROR, -SQUARE), (2 * GAIN_ERROR, SQUARE), (GAIN_ERROR, 2 * SQUARE)):
+        slipped_error, slipped_line = worked_copy(*slip)
+        print(f"e = {slip[0]:g}, s = {slip[1]:g}: error {slipped_error:.5f} %, nonlinearity {slipped_line:.5f} %")
+        assert abs(abs(slipped_error) / abs(error) - 1) > 0.02
+        assert abs(slipped_line / line - 1) > 0.02
+
+    # Run the bench, then the reader on the folder it wrote
+    run_bench(tmp_path, "copy.sp", case("copy_gain_and_square.spice"), [])
+    assert sorted(path.name for path in tmp_path.glob("copy_*mv.txt")) == ["copy_1000mv.txt", "copy_600mv.txt"]
+    figures = reader_figures(tmp_path)
+
+    # Check the worst figures, then each table's ends
+    print(f"error_pct {figures['error_pct']}, nonlinearity_pct {figures['nonlinearity_pct']}")
+    assert figures["error_pct"] == pytest.approx(abs(error), rel=0.02)
+    assert figures["nonlinearity_pct"] == pytest.approx(line, rel=0.02)
+    for held in (600, 1000):
+        for millivolts in (200, 1600):
+            vin = millivolts / 1000
+            worked_na = 1e9 * copy_current(vin, GAIN_ERROR, SQUARE)
+            worked_pct = 100 * (copy_current(vin, GAIN_ERROR, SQUARE) / ideal_current(vin) - 1)
+            print(f"IOUT at {held} mV, VIN {vin} V: {figures[f'iout_{millivolts}mv_at_{held}mv_na']} nA, "
+                  f"worked {worked_na:.4f} nA")
+            assert figures[f"iout_{millivolts}mv_at_{held}mv_na"] == pytest.approx(worked_na, rel=1e-4)
+            assert figures[f"error_{millivolts}mv_at_{held}mv_pct"] == pytest.approx(worked_pct, rel=0.02)
+
+
+def test_loop_margins_of_both_loops(tmp_path):
+    print("loop bench on two_loops.spice")
+    names = ["pm_buf_deg", "pm_buf_at_v", "ugf_buf_hz", "pm_copy_deg", "pm_copy_at_v", "ugf_copy_hz", "pm_deg"]
+    figures = run_bench(tmp_path, "loop.sp", case("two_loops.spice"), names)
+
+    # Check each loop against its closed form, at its worst input and at every input
+    worked = {"buf": two_pole_margin(*BUFFER_LOOP), "copy": two_pole_margin(*COPY_LOOP)}
+    for loop, (ugf, margin) in worked.items():
+        print(f"pm_{loop}_deg {figures[f'pm_{loop}_deg']} at {figures[f'ugf_{loop}_hz']} Hz, "
+              f"worked {margin:.3f} deg at {ugf:.0f} Hz")
+        assert abs(figures[f"pm_{loop}_deg"] - margin) < 0.5
+        assert figures[f"ugf_{loop}_hz"] == pytest.approx(ugf, rel=0.02)
+        assert round(figures[f"pm_{loop}_at_v"] * 1e3) in LOOP_INPUTS
+        for millivolts in LOOP_INPUTS:
+            assert abs(figures[f"pm_{loop}_{millivolts}mv"] - margin) < 0.5
+            assert figures[f"ugf_{loop}_{millivolts}mv_hz"] == pytest.approx(ugf, rel=0.02)
+
+    # The buffer loop has the lower margin by about 20 degrees
+    print(f"pm_deg {figures['pm_deg']}")
+    assert worked["buf"][1] < worked["copy"][1] - 10
+    assert figures["pm_deg"] == min(figures["pm_buf_deg"], figures["pm_copy_deg"]) == figures["pm_buf_deg"]
+
+
+def test_loop_without_copy_crossing_gives_no_margin(tmp_path):
+    print("loop bench on loop_below_unity.spice: a copy loop gain below unity must give no copy margin and no pm_deg")
+    figures = run_bench(tmp_path, "loop.sp", case("loop_below_unity.spice"), ["pm_buf_deg", "ugf_buf_hz"])
+    log = (tmp_path / "run.log").read_text()
+
+    # Check the buffer loop still reads as in two_loops.spice
+    ugf, margin = two_pole_margin(*BUFFER_LOOP)
+    assert abs(figures["pm_buf_deg"] - margin) < 0.5
+    assert figures["ugf_buf_hz"] == pytest.approx(ugf, rel=0.02)
+
+    # Check that every input reports the missing crossing and no copy or overall margin is printed
+    for millivolts in LOOP_INPUTS:
+        assert f"no unity-gain crossing of a regulating copy loop at {millivolts} mV" in log
+    printed = sorted(name for name in figures if name.startswith("pm_copy") or name == "pm_deg")
+    print(f"copy and overall margins printed: {printed or 'none'}")
+    assert not printed
+    assert not re.search(r"(?m)^\s*pm_(copy_)?deg\s*=", log)
+
+
+def test_copy_loop_under_40_db_gives_no_margin(tmp_path):
+    print("loop bench on copy_loop_34db.spice: a copy loop that crosses unity with 34 dB at DC gives no copy margin")
+    figures = run_bench(tmp_path, "loop.sp", case("copy_loop_34db.spice"), ["pm_buf_deg"])
+    log = (tmp_path / "run.log").read_text()
+    for millivolts in LOOP_INPUTS:
+        assert "the copy loop has only" in log and f"no unity-gain crossing of a regulating copy loop at {millivolts} mV" in log
+        assert figures[f"gain_copy_{millivolts}mv_db"] == pytest.approx(20 * math.log10(50), abs=0.2)
+    printed = sorted(name for name in figures if name in ("pm_copy_deg", "pm_deg"))
+    print(f"copy and overall margins printed: {printed or 'none'}")
+    assert not printed
+
+
+def test_copy_loop_just_over_40_db_is_judged(tmp_path):
+    print("loop bench on copy_loop_41db.spice: 40.8 dB at DC is judged, at its closed-form margin")
+    figures = run_bench(tmp_path, "loop.sp", case("copy_loop_41db.spice"), ["pm_copy_deg", "ugf_copy_hz", "pm_deg"])
+    ugf, margin = two_pole_margin(110, 1e6, 16e-9, 1e5, 30e-12)
+    print(f"pm_copy_deg {figures['pm_copy_deg']} at {figures['ugf_copy_hz']} Hz, worked {margin:.3f} deg at {ugf:.0f} Hz")
+    assert abs(figures["pm_copy_deg"] - margin) < 0.5
+    assert figures["ugf_copy_hz"] == pytest.approx(ugf, rel=0.02)
+    assert figures["pm_deg"] == figures["pm_buf_deg"]

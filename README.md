@@ -2,7 +2,7 @@
 
 Visal is a Python library of SKY130 layout primitives built on klayout.db. It asks Magic's sky130 device generators for each transistor, capacitor, resistor and bipolar device, reads the result into klayout.db, and places and wires the devices as primitives. Each cell is written three ways: a GDS layout, a SPICE subcircuit written from the cell's description, and a pin list in JSON.
 
-The library is proved on a dual-input sensor-to-pulse modulator at 1.8 V. Two class-AB buffers force the sensor voltages across res_xhigh_po resistors, and the copied currents charge and discharge a MiM timing capacitor between two threshold pins, so that one voltage sets the pulse's LOW time and the other its HIGH time. The first block, the class-AB buffer, has its schematic and is judged on it in sign-off. Its layout and the other blocks are not drawn yet, and `signoff/pending` lists what is still open.
+The library is proved on a dual-input sensor-to-pulse modulator at 1.8 V. Two class-AB buffers force the sensor voltages across res_xhigh_po resistors, and the copied currents charge and discharge a MiM timing capacitor between two threshold pins, so that one voltage sets the pulse's LOW time and the other its HIGH time. The class-AB buffer, the copy amplifier and the V-to-I converter built from them have their schematics and are judged on them in sign-off. Their layouts and the other blocks are not drawn yet, and `signoff/pending` lists what is still open.
 
 ## Set-up
 
@@ -18,8 +18,8 @@ On a fresh machine with the tools below, two commands do everything:
 | Command | What it does |
 |---|---|
 | `make lut` | Writes the gm/ID tables of the four MOS devices under `build/lut/` |
-| `make sizes` | Sizes the buffer from `design/buffer/targets.toml` into `design/buffer/sizes.toml`, prints its headroom and its quiescent current with and without the class-AB fault |
-| `make netlist` | Netlists the buffer's schematic into `build/spice/buffer.spice` with the sizes of `sizes.toml` |
+| `make sizes` | Sizes the buffer, the copy amplifier and the V-to-I converter from `design/BLOCK/targets.toml` into `design/BLOCK/sizes.toml`, prints their headroom, and prints the buffer's quiescent current with and without the class-AB fault |
+| `make netlist` | Netlists the three schematics into `build/spice/BLOCK.spice` with the sizes of their `sizes.toml` files |
 
 Nothing under `build/` is committed. `make clean` removes it.
 
@@ -251,7 +251,7 @@ One stack lacks headroom in the present sizing. The output PMOS gate is 2 mV sho
 
 ### Sign-off figures
 
-The buffer has no layout yet, so sign-off judges its rows on the schematic netlist (items ROW/schematic). The figures below are from `signoff run signoff/modulator.toml` on 2026-12-22 at 00:19, which ended in SIGNOFF OPEN.
+The buffer has no layout yet, so sign-off judges its rows on the schematic netlist (items ROW/schematic). The figures below are from `signoff run signoff/modulator.toml` on 2026-12-22 at 02:03, which ended in SIGNOFF OPEN. They are the same as in the run of 00:19, before the V-to-I converter was added.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
@@ -289,19 +289,103 @@ The loop-gain probe sees only the outer loop. A local loop inside the buffer can
 
 The output devices' currents cannot be read from an extracted netlist, so the class-AB bench senses them with replicas: kit devices of MPO's and MNO's sizes whose gates follow GP and GN and whose drains are held at OUT. Sign-off runs ngspice in HSPICE compatibility, where every operating point is solved afresh. The kit writes the res_xhigh_po body with a voltage coefficient that turns negative near 1 kV, and Newton can settle there, so every bench clamps the load's nodes with diodes that are off between -0.3 V and VDD + 0.3 V.
 
+## V-to-I converter
+
+The V-to-I converter (`design/vtoi/`) turns a sensor voltage into a current of VIN/R with R = 2 MOhm. The buffer, in unity gain, forces VIN across the string RA + RB to STRB, so the string carries VIN/(RA + RB) and its midpoint VM sits at VIN/2. The copy amplifier (`copyamp`) forces VM onto RCT, the top of a third unit RC, through the cascoded pfet_01v8 M1 (W = 3 um, L = 4 um) and its cascode M1C. M2 and M2C, at the same gate G and cascode bias, deliver the copy at IOUT, so IOUT is VIN RB/((RA + RB) RC). The copy never comes from the buffer's output stage.
+
+Each unit (RA, RB, RC) is two res_xhigh_po_0p69 segments of L = 170 um in series, the segment of the library's string cell, which makes a unit of 1.07 MOhm at tt rather than 1 MOhm. RB and RC sit at the same voltages, so their voltage coefficients cancel in the copy. The cascode bias comes from four pfet_01v8 of W = 0.42 um, L = 16 um in series with their gates at ICASC, from which the bias generator draws 50 nA. At full scale, with IOUT at 1.0 V, this leaves M2 0.15 to 0.29 V above its saturation voltage over ss_cold, tt and ff_hot, and M2C 74 mV above its own at ff_hot and 1.62 V, so the copy moves by less than 0.02% as IOUT moves from 0.6 to 1.0 V at every corner.
+
+The copy loop is compensated at G by the gate capacitor MC (pfet_01v8, W = L = 20 um, 400 um2 of gate, returned to VDD) through RZ, a res_xhigh_po_0p69 of L = 16 um (about 50 kOhm). The zero of RZ and MC leaves the copy loop with 78 deg at its worst corner, and with 68 deg when 50 fF is added at RCT and 20 fF at G, as wiring will add. Because MC returns to VDD, G follows VDD during a supply ramp, and M1 and M2 stay off until the copy amplifier's bias is up. PD pulls G and ICASC to VDD, and the buffer and the copy amplifier pull their own bias gates to the rails.
+
+Both loops leave the cell through a pin pair: BOUT and BINN close the buffer's loop, and RCT and CFB close the copy loop. The benches join them, and the modulator will, so that a loop-gain probe can sit between them in an extracted netlist. The string and RC return through STRB and RCB, which the modulator ties to VSS and the benches measure.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| VIN | input | sensor voltage, 0.2 to 1.6 V |
+| IOUT | output | copied current VIN/R, into a node between 0.6 and 1.0 V |
+| PD | input | power-down when high |
+| IBUF | input | 50 nA into the pin, the buffer's reference |
+| IAMP | input | 50 nA into the pin, the copy amplifier's reference |
+| ICASC | input | 50 nA drawn out of the pin, the M1 and M2 cascode bias |
+| BOUT | output | buffer output, joined to BINN outside the cell |
+| BINN | input | buffer inverting input |
+| RCT | inout | top of RC and drain of M1C, joined to CFB outside the cell |
+| CFB | input | copy amplifier's non-inverting input |
+| STRB | inout | bottom of the string RA + RB, tied to VSS outside the cell |
+| RCB | inout | bottom of RC, tied to VSS outside the cell |
+
+### Copy amplifier
+
+The copy amplifier (`design/copyamp/`, ports VDD, VSS, INP, INN, OUT, IBIAS and PD) sees a common mode from 0.1 to 0.8 V. A pfet_01v8 pair (MP1/MP2, 50 nA tail) covers the low end and an nfet_01v8_lvt pair (MN1/MN2, 25 nA tail) the high end, folded into fixed pfet_01v8 sources (MP3A to MP4B), cascodes MP5/MP6 and MN5/MN6, and a bottom nfet_01v8 mirror whose diode is taken at D1. OUT is the drain of MP6 and MN6, and it rises with INP. IBIAS feeds two units of 25 nA, from which every bias branch is a single unit. Both pairs are 10 um2, because their gates load RCT, and the NMOS tail is a single unit, which keeps the copy loop's crossover at VIN = 1.6 V below the pole at RCT.
+
+`make sizes` sizes it from `design/copyamp/targets.toml` and prints the headroom of every stack at VM = 0.1 and 0.8 V (the `at` key of a stack) at ss_cold, ff_hot (1.62 and 1.98 V) and fs_hot_high. The least headroom is 47 mV (the top sources under their cascodes at ss_cold). The V-to-I converter's own targets (`design/vtoi/targets.toml`) check M1 and M2 with their cascodes against RCT at 0.8 V and IOUT at 1.0 V, and M1's gate against the copy amplifier's output swing (0.3 V to VDD - 0.45 V) at 90 and 800 nA. The tables hold single devices only, so the series cascode-bias stack is judged by the copy bench instead.
+
+### Sign-off figures
+
+The figures below are from `signoff run signoff/modulator.toml` on 2026-12-22 at 02:03, which ended in SIGNOFF OPEN.
+
+| Row | Limit | Worst on the schematic | Where |
+|---|---|---|---|
+| phase_margin, copy loop | at least 55 deg | 78.2 deg | sf_cold_high at 1.98 V, VIN 1.6 V |
+| phase_margin, buffer loop | at least 55 deg | 63.8 deg | ss_cold at 1.8 V, VIN 1.2 V |
+| copy_error (own, tt) | at most 0.5% | 0.157% | tt, VIN 0.2 V |
+| copy_nonlinearity (own) | at most 0.5% | 0.120% | ss_cold |
+
+The phase_margin row is not met at 1.62 V. At VIN = 1.6 V the buffer's output PMOS has about 20 mV across it, and the buffer loop keeps only -18 to 39 dB of gain at 1 Hz over the five corners, below the bench's 40 dB. The loop bench then prints no margin for that run, and `signoff/pending` lists the miss. A wider MPO gave the loop its gain back at some corners, but at W = 1.5 and 2 um the static error at fs_hot_high, 1.62 V and VIN = 0.05 V rose to 2.6 and 3.9 mV against 3 mV, so the buffer was left as it is.
+
+The copy error at both ends of the range, with IOUT held at 0.6 V, is given below (the copy bench of the same run). Only tt is judged; the other corners are printed for the datasheet. At 0.2 V most of the error is the copy amplifier's systematic offset, which holds RCT 0.18 mV above VM at tt and 0.55 mV above it at fs_hot_high, where VM is 0.1 V. The buffer adds 0.1% or less.
+
+| Corner | Error at VIN = 0.2 V | Error at VIN = 1.6 V | IOUT at 0.2 V | IOUT at 1.6 V | Nonlinearity |
+|---|---|---|---|---|---|
+| tt | 0.157% | 0.008% | 93.4 nA | 746 nA | 0.010% |
+| ss_cold | -0.186% | -0.145% | 109.5 nA | 876 nA | 0.120% |
+| ff_hot | 0.250% | -0.004% | 81.3 nA | 649 nA | 0.017% |
+| fs_hot_high | 0.640% | 0.024% | 110.4 nA | 878 nA | 0.033% |
+| sf_cold_high | 0.137% | 0.010% | 81.2 nA | 649 nA | 0.010% |
+
+The converter's supply current without the currents proportional to VIN/R (the string, RC and IOUT) is 1.037 uA at tt, against a budget of 1.35 uA (buffer 1.0, copy amplifier 0.3 and cascode bias 0.05 uA). It is printed by the copy bench as `iq_ua`, and lies between 0.975 and 1.087 uA over the five corners. The references at IBUF and IAMP come from the bench's own rail and are not counted.
+
+### Start-up study
+
+`benches/ramp.sp` ramps VDD from zero in 10 us with PD low, the bias currents rising with it, and IOUT held at 0.8 V. It prints the peak of IOUT over its settled value and the time to settle within 1%. No row reads it. The run below is `signoff sim signoff/modulator.toml ramp --schematic` on 2026-12-22.
+
+| Corner | Peak over settled, VIN 0.2 V | Settling, VIN 0.2 V | Peak over settled, VIN 1.6 V | Settling, VIN 1.6 V |
+|---|---|---|---|---|
+| tt | 5.09 | 67 us | 1.06 | 58 us |
+| ss_cold | 3.44 | 70 us | 1.00 | 63 us |
+| ff_hot | 5.21 | 64 us | 1.00 | 50 us |
+| fs_hot_high | 6.37 | 56 us | 1.07 | 52 us |
+| sf_cold_high | 4.94 | 76 us | 1.07 | 68 us |
+
+G stays at VDD until the copy amplifier's bias is up, as intended. The peak at 0.2 V comes from the buffer: its output sits near 1.0 V for about 40 us after the ramp at tt, so VM is near 0.5 V when the copy loop starts, and IOUT follows it for about 15 us before the buffer settles. The modulator's startup row will judge whether the third LOW and HIGH times still come out right.
+
+### Benches
+
+Each bench feeds 50 nA into IBUF and IAMP from a rail of its own and draws 50 nA from ICASC.
+
+| Bench | Figures | What it measures |
+|---|---|---|
+| `benches/loop.sp` | `pm_deg`, and for each loop `pm_buf_deg`/`pm_copy_deg`, where it fell and its unity-gain frequency | Tian's probe between BOUT and BINN, then between RCT and CFB, at VIN from 0.2 to 1.6 V by 50 mV, IOUT at 0.8 V; a run whose loop has less than 40 dB at 1 Hz, or no unity-gain crossing, at some input prints no `pm_deg` |
+| `benches/copy.sp` | `error_pct`, `nonlinearity_pct`, `iq_ua`, and IOUT and the error at 0.2 and 1.6 V | VIN from 0.2 to 1.6 V by 50 mV with IOUT held at 0.6 and at 1.0 V; it writes two tables, and `python -m visal.copybench` computes the figures, with RA, RB and RC each read as V/I of its unit |
+| `benches/ramp.sp` | `peak_ratio`, `settle_us` | the start-up study above |
+
+The inputs are stepped over the whole range because both pairs of the copy amplifier conduct near VIN = 1 V, where neither end of the range shows the copy loop's worst margin. As in the buffer's benches, diode clamps keep the resistor nodes between -0.3 V and VDD + 0.3 V. The inner nodes RAM, VM, RBM and RCM are reached by their names in the cell (`xdut.vm`), so the layout must label them. The benches also start each operating point with gmin stepping (`.options noopiter`), because a plain Newton start can drive the resistor nodes far enough to overflow the kit's resistor expression, which ngspice reports as an error.
+
 ## Sign-off
 
 | Configuration | Judges | Verdict in CI |
 |---|---|---|
 | `signoff/primitives.toml` | The device cells and every primitive, each at its smallest accepted size and over a grid of larger ones: DRC, LVS, extraction, a bench on two pairs at the modulator's five corners, and two faults that the geometry checker must catch | `SIGNOFF PASS` |
 | `signoff/rings.toml` | Guard rings around empty boxes: DRC and extraction only (`--only drc,pex`), because they hold no device | `SIGNOFF PARTIAL` |
-| `signoff/modulator.toml` | The modulator's specification (`signoff/modulator.limits.toml`, a copy of the locked file), with the buffer's rows judged on its schematic and the project's own rows `buffer_phase_margin`, `buffer_settling` and `startup` | `SIGNOFF OPEN` |
+| `signoff/modulator.toml` | The modulator's specification (`signoff/modulator.limits.toml`, a copy of the locked file), with the buffer's and the V-to-I converter's rows judged on their schematics and the project's own rows `buffer_phase_margin`, `buffer_settling`, `copy_error`, `copy_nonlinearity` and `startup` | `SIGNOFF OPEN` |
 
 The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halves alike and report the difference of their drain currents on the extracted netlist with wire resistance. This systematic mismatch is held to the limit that `signoff/primitives.toml` sets. It comes from the straps alone, because the bench runs without device mismatch.
 
 `signoff/primitives.toml` also plants two faults, each a patch under `tests/faults/` applied to a copy of the project. `pair_dummy_deleted` cuts the left dummy's gate out of every interdigitated pair's layout, and `guard_ring_segment_deleted` leaves the tap and li off the right side of every ring that `tap_ring` draws. After `make cells` in the copy, `make check-geometry` must fail and print `missing dummy` or `open ring`. In the sign-off run of 2026-12-21 (`signoff run signoff/primitives.toml`, SIGNOFF PASS) both were caught, in 14 s together.
 
-`signoff/modulator.toml` holds three rows of the project's own. `buffer_phase_margin` (at least 55 deg) judges the buffer's own loop, because the specification's `phase_margin` row belongs to the V-to-I converter, and `buffer_settling` (at most 1 mV) judges its ringing. `startup` (1%) ramps VDD from zero, then asserts and releases PD, because a beta multiplier can rest at zero current. Its bench is not written yet, so that row is open.
+`signoff/modulator.toml` holds five rows of the project's own. `buffer_phase_margin` (at least 55 deg) judges the buffer's own loop with its plain resistor load, and `buffer_settling` (at most 1 mV) judges its ringing. `copy_error` (at most 0.5%, at tt) and `copy_nonlinearity` (at most 0.5%, at every corner) judge the V-to-I converter's current copy. `startup` (1%) ramps VDD from zero, then asserts and releases PD, because a beta multiplier can rest at zero current. Its bench is not written yet, so that row is open.
 
 `signoff/pending` holds every row, cell, primitive, view, study and fault of the plan that is not met or not built yet, each with its reason. Rows keyed `modulator:...` are read by sign-off, and rows keyed `visal:...` are the project's own. `doc/design_review.rst` answers each finding of the design review and names what covers it. Two findings of its second part were shown on single devices by `make review-cases` (decks in `benches/review`, figures read by `scripts/review_cases.py`).
 
@@ -309,13 +393,13 @@ The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halv
 
 | Folder | Contents |
 |---|---|
-| `visal/` | The library: kit layers and rules (`tech.py`), Magic device generation (`magic.py`), cells and pins (`cell.py`), straps and vias (`route.py`), cells by name (`catalog.py`), sign-off configurations read for their cells (`config.py`), gm/ID sizing (`sizing.py`), schematic netlisting (`schematic.py`) and the buffer's quiescent table (`quiescent.py`) |
+| `visal/` | The library: kit layers and rules (`tech.py`), Magic device generation (`magic.py`), cells and pins (`cell.py`), straps and vias (`route.py`), cells by name (`catalog.py`), sign-off configurations read for their cells (`config.py`), gm/ID sizing (`sizing.py`), schematic netlisting (`schematic.py`), the buffer's quiescent table (`quiescent.py`) and the copy bench's reader (`copybench.py`) |
 | `visal/gmid/` | The gm/ID sweeps (`sweep.py`) and their lookups (`table.py`) |
-| `design/buffer/` | The buffer's xschem schematic and symbol, its sizing targets and its generated `sizes.toml` |
+| `design/buffer/`, `design/copyamp/`, `design/vtoi/` | Each block's xschem schematic and symbol, its sizing targets and its generated `sizes.toml` |
 | `visal/tcl/` | The Magic script that drives the kit's device generators |
 | `visal/check/` | The geometry checker (`geometry.py`) and its netlist reader (`netlist.py`) |
 | `visal/primitives/` | Device cells and the primitives: pairs (`pair.py`, `centroid.py`, on the rows of `matched.py`), mirror, MiM array, resistor string, PNP array, guard rings (`ring.py`, `guard.py`) and device row |
-| `benches/` | ngspice decks for sign-off (the pairs and the buffer), and `benches/review` for the review cases |
+| `benches/` | ngspice decks for sign-off (the pairs, the buffer and the V-to-I converter), and `benches/review` for the review cases |
 | `scripts/` | The runner of the review-case decks |
 | `signoff/` | Sign-off configurations, the locked limits copy and `pending` |
 | `tests/` | pytest suites, with `tests/cases/` for inputs written here and `tests/faults/` for the fault patches |
