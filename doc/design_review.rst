@@ -269,12 +269,12 @@ replica, and finding 11 could not be run.
        returned to VDD; the copy loop probed at 0.2 and 1.6 V at every
        corner. *Visal architecture, section V-to-I converter.*
      - At schematic level, by the loop bench (``benches/loop.sp``, row
-       ``phase_margin``, item ``phase_margin/schematic``) in the same run,
-       both loops from 0.2 to 1.6 V by 50 mV at three supplies and five
-       corners. The copy loop, with MC (W = L = 20 µm) behind RZ (about
-       50 kΩ), keeps 78.2° at its worst (sf_cold_high, 1.98 V, VIN 1.6 V).
-       The row is still unmet at 1.62 V, where the buffer loop loses its
-       gain at VIN = 1.6 V (``modulator:spec:phase_margin/schematic``).
+       ``phase_margin``, item ``phase_margin/schematic``), both loops
+       from 0.2 to 1.6 V by 50 mV at three supplies and five corners. The copy loop, with MC (W = L = 20 µm) behind RZ (about
+       50 kΩ), keeps 78.2° at its worst (sf_cold_high, 1.98 V, VIN 1.6 V),
+       and the buffer loop 59.1° (fs_hot_high, 1.62 V, VIN 1.55 V), in
+       ``signoff sim signoff/modulator.toml loop --schematic`` of
+       2026-12-22 at 03:00. Still open: the row after extraction.
    * - 13
      - **The auxiliary amplifier's range fails at the hot corners.** At
        fs_hot_high and VIN1 = 0.2 V a pfet_01v8_lvt pair's source sits at
@@ -498,3 +498,122 @@ though no row fails on it. It did not check layout, offset away from tt, slew,
 noise or start-up from a supply ramp. The model-bin check of MPC0 that led to
 W = 1.5 um was found after it, by a run with ngspice's model check on
 (``visal:tool:model_check``).
+
+Reviews of the V-to-I converter
+===============================
+
+Two readings of the V-to-I converter and its copy amplifier were made before
+they were signed off on their schematics, each by a reader who had no part in
+the design. Each read the specification, the plan's sections V-to-I converter
+and Budgets and findings 9, 10, 12, 13 and 15, ran the benches and its own
+cases with ngspice at the worst corners, and reported only faults it could
+show. The first read a trial netlist in which MC (W = 24 µm, L = 20 µm) sat
+directly on G, the second the revision that answered it.
+
+The converter departs from the plan in three points. The string and RC return
+through the pins STRB and RCB, so that the benches read each unit's current,
+and the modulator ties them to VSS. Each 1 MΩ unit is two segments of
+L = 170 µm, the segment of the library's string cell, which gives 1.07 MΩ at
+tt. RZ (about 50 kΩ) in series with MC is added to the plan's compensation,
+which brings the two converters' compensation to about 1,077 µm² as drawn
+against the budget's 1,000 µm² (second reading, finding 6), with the macro
+still near 35,700 of 40,000 µm².
+
+First reading (trial netlist)
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 7 50
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - What was done
+   * - 1
+     - **The loop bench gives no margin at 1.62 V and 125 °C.** At
+       VIN = 1.6 V the buffer's output PMOS has 20 mV across it and the buffer
+       loop has no unity crossing at ff and fs, 125 °C, so no ``pm_deg`` is
+       printed; at ss, −40 °C it reads 102° with a loop gain of 3.4.
+     - high
+     - A wider MPO was tried and left out, because it raised the static
+       error at fs_hot_high to 2.6 and 3.9 mV. A 40 dB rule on the loop gain
+       at 1 Hz was added, and withdrawn after the second reading (its
+       findings 1 and 2).
+   * - 2
+     - **The input steps miss both loops' worst cases.** Both pairs of the
+       copy amplifier conduct near VIN = 0.9 to 1.4 V; a 50 mV sweep found
+       69.0° where the bench read 75.2° (ss, −40 °C, 1.62 V).
+     - medium
+     - Both loops are stepped by 50 mV from 0.2 to 1.6 V.
+   * - 3
+     - **The copy loop's margin is thin at sf_cold_high**: 59.7° at 1.98 V,
+       VIN = 1.6 V, about 4° lost for every 25 fF added at RCT.
+     - medium
+     - RZ (res_xhigh_po_0p69, L = 16 µm) in series with MC, and MC reduced
+       to W = L = 20 µm. The copy loop keeps 78.2° at its worst, and 68.4°
+       with 50 fF added at RCT.
+   * - 4
+     - **MC takes more area than its budget row** (480 µm² of gate, about
+       1,170 µm² for two).
+     - low
+     - MC is W = L = 20 µm, 400 µm² of gate (974.6 µm² for two as drawn).
+
+Second reading (revision)
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 7 50
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - What was done
+   * - 1
+     - **At 1.62 V the row has no figure at all.** With the 40 dB rule no run
+       at 1.62 V printed ``pm_deg``, so 400 fF added at RCT (copy loop at
+       51.6°) went unseen; the buffer's lowest margin, 59.1° at fs_hot_high,
+       1.62 V, VIN 1.55 V, was hidden.
+     - high
+     - The rule was withdrawn. The margin is read at every input where the
+       loop crosses unity; the phase_margin row now reads 59.1° there.
+   * - 2
+     - **The 40 dB rule rejects stable loops.** At 1.62 V and VIN = 1.6 V the
+       buffer loop stays below unity at ss and fs (26.5 and 26.7 dB of gain
+       margin) and crosses with 77.5 to 137.5° elsewhere.
+     - medium
+     - An input where the loop stays below unity at every frequency is
+       counted as stable and reported (``uncrossed_buf``); the listed miss
+       was withdrawn and MPO kept at W = 1 µm. The bench's case
+       ``copy_loop_grows_with_vin.spice`` shows the rule.
+   * - 3
+     - **The bench reads phase margin only.** The buffer loop has 4.6 dB of
+       gain margin at ss, −40 °C, 1.62 V, VIN 0.7 V; a 10 mV step rings at
+       3.3 MHz with 7.1 % overshoot.
+     - low
+     - The bench prints the gain margin at the first −180° crossing
+       (``gm_buf_db``, ``gm_copy_db``), with a three-pole case worked in
+       closed form. No row reads it, because the plan sets no gain-margin
+       figure; the buffer's 4.6 dB stands as a weakness to look at before
+       its layout.
+   * - 4
+     - **After a VDD ramp the copy reaches five times VIN/R at
+       VIN = 0.2 V**, because the buffer's output sits near 1.0 V for about
+       30 µs after the bias arrives.
+     - low
+     - Printed as the ramp study in the README. The startup bench's pending
+       row (``visal:bench:startup``) now asks for VIN1 = VIN2 = 0.2 V too.
+   * - 5
+     - **MC gives 1.7 to 2.7 pF at its operating points**, below 2 pF at low
+       inputs, because its gate sits one VSG below VDD.
+     - low
+     - Kept: the plan counts a gate of W = L = 20 µm as 3 pF, and the loop
+       has 84° or more where MC is below 2 pF. The README gives both figures.
+   * - 6
+     - **RZ takes the compensation past its 1,000 µm² row** (1,077 µm² for
+       two converters as drawn).
+     - low
+     - Recorded above as a departure from the budget; the area row is
+       judged on the modulator's layout.
+

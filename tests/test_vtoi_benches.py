@@ -124,8 +124,8 @@ def test_loop_margins_of_both_loops(tmp_path):
 
 
 def test_loop_without_copy_crossing_gives_no_margin(tmp_path):
-    print("loop bench on loop_below_unity.spice: a copy loop gain below unity must give no copy margin and no pm_deg")
-    figures = run_bench(tmp_path, "loop.sp", case("loop_below_unity.spice"), ["pm_buf_deg", "ugf_buf_hz"])
+    print("loop bench on loop_below_unity.spice: a copy loop below unity at every input gives no copy margin and no pm_deg")
+    figures = run_bench(tmp_path, "loop.sp", case("loop_below_unity.spice"), ["pm_buf_deg", "ugf_buf_hz", "uncrossed_copy"])
     log = (tmp_path / "run.log").read_text()
 
     # Check the buffer loop still reads as in two_loops.spice
@@ -133,32 +133,54 @@ def test_loop_without_copy_crossing_gives_no_margin(tmp_path):
     assert abs(figures["pm_buf_deg"] - margin) < 0.5
     assert figures["ugf_buf_hz"] == pytest.approx(ugf, rel=0.02)
 
-    # Check that every input reports the missing crossing and no copy or overall margin is printed
+    # Check that every input reports the loop below unity, by 6 dB (A0 = 0.5), and no margin is printed
     for millivolts in LOOP_INPUTS:
-        assert f"no unity-gain crossing of a regulating copy loop at {millivolts} mV" in log
+        assert f"the copy loop stays below unity at {millivolts} mV, by 6.0" in log
+    assert figures["uncrossed_copy"] == len(LOOP_INPUTS)
     printed = sorted(name for name in figures if name.startswith("pm_copy") or name == "pm_deg")
     print(f"copy and overall margins printed: {printed or 'none'}")
     assert not printed
-    assert not re.search(r"(?m)^\s*pm_(copy_)?deg\s*=", log)
 
 
-def test_copy_loop_under_40_db_gives_no_margin(tmp_path):
-    print("loop bench on copy_loop_34db.spice: a copy loop that crosses unity with 34 dB at DC gives no copy margin")
-    figures = run_bench(tmp_path, "loop.sp", case("copy_loop_34db.spice"), ["pm_buf_deg"])
-    log = (tmp_path / "run.log").read_text()
-    for millivolts in LOOP_INPUTS:
-        assert "the copy loop has only" in log and f"no unity-gain crossing of a regulating copy loop at {millivolts} mV" in log
-        assert figures[f"gain_copy_{millivolts}mv_db"] == pytest.approx(20 * math.log10(50), abs=0.2)
-    printed = sorted(name for name in figures if name in ("pm_copy_deg", "pm_deg"))
-    print(f"copy and overall margins printed: {printed or 'none'}")
-    assert not printed
-
-
-def test_copy_loop_just_over_40_db_is_judged(tmp_path):
-    print("loop bench on copy_loop_41db.spice: 40.8 dB at DC is judged, at its closed-form margin")
-    figures = run_bench(tmp_path, "loop.sp", case("copy_loop_41db.spice"), ["pm_copy_deg", "ugf_copy_hz", "pm_deg"])
-    ugf, margin = two_pole_margin(110, 1e6, 16e-9, 1e5, 30e-12)
+def test_copy_loop_of_34_db_is_judged(tmp_path):
+    print("loop bench on copy_loop_34db.spice: no least loop gain is asked; 34 dB at DC gives its closed-form margin")
+    figures = run_bench(tmp_path, "loop.sp", case("copy_loop_34db.spice"), ["pm_copy_deg", "ugf_copy_hz", "pm_deg"])
+    ugf, margin = two_pole_margin(50, 1e6, 16e-9, 1e5, 30e-12)
     print(f"pm_copy_deg {figures['pm_copy_deg']} at {figures['ugf_copy_hz']} Hz, worked {margin:.3f} deg at {ugf:.0f} Hz")
     assert abs(figures["pm_copy_deg"] - margin) < 0.5
     assert figures["ugf_copy_hz"] == pytest.approx(ugf, rel=0.02)
+    assert figures["gain_copy_1000mv_db"] == pytest.approx(20 * math.log10(50), abs=0.2)
     assert figures["pm_deg"] == figures["pm_buf_deg"]
+
+
+def test_copy_loop_below_unity_at_some_inputs_is_judged_where_it_crosses(tmp_path):
+    print("loop bench on copy_loop_grows_with_vin.spice: A0 = 3 VIN, below unity up to 0.3 V, lowest margin at 1.6 V")
+    figures = run_bench(tmp_path, "loop.sp", case("copy_loop_grows_with_vin.spice"),
+                        ["pm_copy_deg", "pm_copy_at_v", "ugf_copy_hz", "uncrossed_copy", "pm_deg"])
+    log = (tmp_path / "run.log").read_text()
+    ugf, margin = two_pole_margin(4.8, 1e6, 16e-9, 1e5, 30e-12)
+    print(f"pm_copy_deg {figures['pm_copy_deg']} at {figures['pm_copy_at_v']} V, {figures['ugf_copy_hz']} Hz; "
+          f"worked {margin:.3f} deg at {ugf:.2f} Hz")
+    assert abs(figures["pm_copy_deg"] - margin) < 0.5
+    assert figures["ugf_copy_hz"] == pytest.approx(ugf, rel=0.02)
+    assert figures["pm_copy_at_v"] == pytest.approx(1.6)
+    assert figures["uncrossed_copy"] == 3
+    for millivolts in (200, 250, 300):
+        assert f"the copy loop stays below unity at {millivolts} mV" in log
+        assert f"pm_copy_{millivolts}mv" not in figures
+    assert figures["pm_deg"] == min(figures["pm_buf_deg"], figures["pm_copy_deg"])
+
+
+def test_gain_margin_of_three_poles(tmp_path):
+    print("loop bench on copy_loop_three_poles.spice: 4 / (1 + s/p)^3 has 27.14 deg and 6.02 dB")
+    figures = run_bench(tmp_path, "loop.sp", case("copy_loop_three_poles.spice"), ["pm_copy_deg", "gm_copy_db"])
+    x = math.sqrt(4 ** (2 / 3) - 1)
+    margin = 180 - 3 * math.degrees(math.atan(x))
+    gain_margin = 20 * math.log10(8 / 4)
+    print(f"pm_copy_deg {figures['pm_copy_deg']}, worked {margin:.3f}; gm_copy_db {figures['gm_copy_db']}, "
+          f"worked {gain_margin:.3f}")
+    assert abs(figures["pm_copy_deg"] - margin) < 0.5
+    assert figures["gm_copy_db"] == pytest.approx(gain_margin, abs=0.2)
+
+    # Check that the buffer's two-pole loop, whose phase never reaches -180 deg, prints no gain margin
+    assert "gm_buf_db" not in figures

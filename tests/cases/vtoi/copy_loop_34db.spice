@@ -1,4 +1,4 @@
-* Test input: V-to-I converter whose copy loop has 34 dB at DC, against the loop bench's 40 dB
+* Test input: V-to-I converter whose copy loop has 34 dB at DC
 * Buffer as in two_loops.spice: PM = 49.54 deg at 75.60 kHz
 * Copy, CFB to RCT: A0 = 200 * 0.25 = 50, f1 = 9.947 Hz, f2 = 53.05 kHz
 *   |T| = 1 at 0.497 kHz, PM = 90.61 deg

@@ -1,8 +1,9 @@
-* Test input: V-to-I converter whose copy loop has 40.8 dB at DC, against the loop bench's 40 dB
+* Test input: V-to-I converter whose copy loop gain grows with VIN, A0 = 3 VIN
 * Buffer as in two_loops.spice: PM = 49.54 deg at 75.60 kHz
-* Copy, CFB to RCT: A0 = 200 * 0.55 = 110, f1 = 9.947 Hz, f2 = 53.05 kHz
-*   |T| = 1 at 1.094 kHz, PM = 89.34 deg
-* At DC BOUT = VIN 1000/1001 and RCT = VM 110/111, with RA = RB so that VM = BOUT/2
+* Copy, CFB to RCT: A0 = 200 * 0.015 VIN, f1 = 9.947 Hz, f2 = 53.05 kHz
+*   VIN = 0.2, 0.25 and 0.3 V give A0 = 0.6, 0.75 and 0.9, below unity at every frequency
+*   VIN = 1.6 V gives A0 = 4.8, the lowest margin: |T| = 1 at 46.70 Hz, PM = 101.97 deg
+* At DC RCT = VM A0 / (1 + A0), with RA = RB so that VM = BOUT/2
 .subckt vtoi VDD VSS VIN IOUT PD IBUF IAMP ICASC BOUT BINN RCT CFB STRB RCB
 
 * Buffer
@@ -24,7 +25,7 @@ RB2 RBM STRB 250k
 Gcopy1 VSS NC1 VM CFB 200u
 Rcopy1 NC1 VSS 1meg
 Ccopy1 NC1 VSS 16n
-Gcopy2 VSS NC2 NC1 VSS 5.5u
+Bcopy2 VSS NC2 I = 1.5e-7 * V(VIN) * V(NC1)
 Rcopy2 NC2 VSS 100k
 Ccopy2 NC2 VSS 30p
 Ecopy RCT VSS NC2 VSS 1
