@@ -65,16 +65,21 @@ GARBLED = {
 }
 
 
-@pytest.mark.parametrize("fault", GARBLED)
-def test_garbled_table_is_refused(tmp_path, fault):
-    print(f"the reader must refuse the 1000 mV table: {fault}")
-    write_tables(tmp_path, low=GOOD, high=GARBLED[fault])
-    code, printed, errors = run_reader(tmp_path)
+def assert_refused(folder, words):
+    """The reader exits 1, prints no figure and gives one line on stderr that holds words."""
+    code, printed, errors = run_reader(folder)
     print(f"exit code {code}, stderr {errors}")
     assert code == 1
     assert not printed
     assert len(errors) == 1
-    assert "copy_1000mv.txt" in errors[0]
+    assert words in errors[0]
+
+
+@pytest.mark.parametrize("fault", GARBLED)
+def test_garbled_table_is_refused(tmp_path, fault):
+    print(f"the reader must refuse the 1000 mV table: {fault}")
+    write_tables(tmp_path, low=GOOD, high=GARBLED[fault])
+    assert_refused(tmp_path, "copy_1000mv.txt")
 
 
 def test_whole_tables_are_read(tmp_path):
@@ -105,7 +110,7 @@ def test_figures_take_the_worst_table(tmp_path, order):
     assert code == 0, errors
     figures = figures_of(printed)
 
-    # Check each table against its hand figures, then the worst of the two
+    # Check each table against its worked figures, then the worst of the two
     worked = {600: worked_copy(*low), 1000: worked_copy(*high)}
     for held, (error, line) in worked.items():
         print(f"{held} mV: error {figures[f'error_at_{held}mv_pct']:.5f} %, worked {error:.5f} %; "
@@ -126,9 +131,4 @@ def test_reversed_rc_current_is_refused(tmp_path):
     print("the reader must refuse a table whose RC current flows the wrong way")
     reversed_rows = [row[:5] + [-row[5]] + row[6:] for row in table_rows()]
     write_tables(tmp_path, low=table_rows(), high=reversed_rows)
-    code, printed, errors = run_reader(tmp_path)
-    print(f"exit code {code}, stderr {errors}")
-    assert code == 1
-    assert not printed
-    assert len(errors) == 1
-    assert "RC" in errors[0]
+    assert_refused(tmp_path, "RC")

@@ -45,7 +45,7 @@ def copy_current(vin, gain_error, square):
 
 
 def worked_copy(gain_error, square):
-    """Signed worst copy error and nonlinearity in percent over the bench's sweep, worked by hand."""
+    """Signed worst copy error and nonlinearity in percent over the bench's sweep, worked in closed form."""
     # The error is e + s VIN / k with k = RB / ((RA + RB) RC), linear in VIN, so its worst lies at an end
     ends = [100 * (copy_current(vin, gain_error, square) / ideal_current(vin) - 1) for vin in (SWEEP[0], SWEEP[-1])]
     error = max(ends, key=abs)
