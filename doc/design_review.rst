@@ -351,10 +351,11 @@ CI time
    start costs about 5 s of model loading, so each fault re-runs only the row
    it targets and no fault re-runs the long modulator transients. *Visal
    architecture, section Verification.* Partly covered: the buffer's five
-   benches ran at every corner in about 110 s of sign-off on 8 cores, in the
-   sign-off run named in the README. The modulator's benches and the faults
-   do not exist yet to time (the ``visal:bench:...`` and ``visal:fault:...``
-   rows).
+   benches and the V-to-I converter's copy and loop benches ran at every
+   corner in 255 s of sign-off on 8 cores, and the whole of ``.ci/run`` took
+   788 s, in the clean-clone CI run at commit 303b8fd on 2026-12-22. The
+   modulator's benches and the faults do not exist yet to time (the
+   ``visal:bench:...`` and ``visal:fault:...`` rows).
 
 Static-error range above a 1.62 V supply
 ========================================
