@@ -295,7 +295,7 @@ The V-to-I converter (`design/vtoi/`) turns a sensor voltage into a current of V
 
 Each unit (RA, RB, RC) is two res_xhigh_po_0p69 segments of L = 170 um in series, the segment of the library's string cell, which makes a unit of 1.07 MOhm at tt rather than 1 MOhm. RB and RC sit at the same voltages, so their voltage coefficients cancel in the copy. The cascode bias comes from four pfet_01v8 of W = 0.42 um, L = 16 um in series with their gates at ICASC, from which the bias generator draws 50 nA. At full scale, with IOUT at 1.0 V, this leaves M2 0.15 to 0.29 V above its saturation voltage over ss_cold, tt and ff_hot, and M2C 74 mV above its own at ff_hot and 1.62 V, so the copy moves by less than 0.02% as IOUT moves from 0.6 to 1.0 V at every corner.
 
-The copy loop is compensated at G by the gate capacitor MC (pfet_01v8, W = L = 20 um, 400 um2 of gate, returned to VDD) through RZ, a res_xhigh_po_0p69 of L = 16 um (about 50 kOhm). MC gives about 3.3 pF in full inversion, but its gate sits one VSG of M1 below VDD, near threshold, so it gives 1.7 to 2.7 pF at its operating points (as measured in the second reading of `doc/design_review.rst`). The zero of RZ and MC leaves the copy loop with 78 deg at its worst corner, and with 68 deg when 50 fF is added at RCT and 20 fF at G, as wiring will add (a run of the loop bench at sf_cold_high and 1.98 V). Because MC returns to VDD, G follows VDD during a supply ramp, and M1 and M2 stay off until the copy amplifier's bias is up. PD pulls G and ICASC to VDD, and the buffer and the copy amplifier pull their own bias gates to the rails.
+The copy loop is compensated at G by the gate capacitor MC (pfet_01v8, W = L = 20 um, 400 um2 of gate, returned to VDD) through RZ, a res_xhigh_po_0p69 of L = 16 um (about 50 kOhm). The plan counts a gate of this size as 3 pF, but MC's gate sits one VSG of M1 below VDD, near threshold, so it gives 1.7 to 2.7 pF at its operating points (as measured in the second reading of `doc/design_review.rst`). The zero of RZ and MC leaves the copy loop with 78 deg at its worst corner, and with 68 deg when 50 fF is added at RCT and 20 fF at G, as wiring will add (a run of the loop bench at sf_cold_high and 1.98 V). Because MC returns to VDD, G follows VDD during a supply ramp, and M1 and M2 stay off until the copy amplifier's bias is up. PD pulls G and ICASC to VDD, and the buffer and the copy amplifier pull their own bias gates to the rails.
 
 Both loops leave the cell through a pin pair: BOUT and BINN close the buffer's loop, and RCT and CFB close the copy loop. The benches join them, and the modulator will, so that a loop-gain probe can sit between them in an extracted netlist. The string and RC return through STRB and RCB, which the modulator ties to VSS and the benches measure.
 
