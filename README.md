@@ -293,7 +293,7 @@ The output devices' currents cannot be read from an extracted netlist, so the cl
 
 The V-to-I converter (`design/vtoi/`) turns a sensor voltage into a current of VIN/R with R = 2 MOhm. The buffer, in unity gain, forces VIN across the string RA + RB to STRB, so the string carries VIN/(RA + RB) and its midpoint VM sits at VIN/2. The copy amplifier (`copyamp`) forces VM onto RCT, the top of a third unit RC, through the cascoded pfet_01v8 M1 (W = 3 um, L = 4 um) and its cascode M1C. M2 and M2C, at the same gate G and cascode bias, deliver the copy at IOUT, so IOUT is VIN RB/((RA + RB) RC). The copy never comes from the buffer's output stage.
 
-Each unit (RA, RB, RC) is two res_xhigh_po_0p69 segments of L = 170 um in series, the segment of the library's string cell, which makes a unit of 1.07 MOhm at tt rather than 1 MOhm. RB and RC sit at the same voltages, so their voltage coefficients cancel in the copy. The cascode bias comes from four pfet_01v8 of W = 0.42 um, L = 16 um in series with their gates at ICASC, from which the bias generator draws 50 nA. At full scale, with IOUT at 1.0 V, this leaves M2 0.15 to 0.29 V above its saturation voltage over ss_cold, tt and ff_hot, and M2C 74 mV above its own at ff_hot and 1.62 V, so the copy moves by less than 0.02% as IOUT moves from 0.6 to 1.0 V at every corner.
+Each unit (RA, RB, RC) is two res_xhigh_po_0p69 segments of L = 170 um in series, the segment of the library's string cell, which makes a unit of 1.07 MOhm at tt rather than 1 MOhm. RB and RC sit at the same voltages, so their voltage coefficients cancel in the copy. The cascode bias comes from four pfet_01v8 of W = 0.42 um, L = 16 um in series with their gates at ICASC, from which the bias generator draws 50 nA. At full scale, with IOUT at 1.0 V, this leaves M2 0.15 to 0.29 V above its saturation voltage in operating points at ss -40 C 1.62 V, tt and ff 125 C 1.62 V (process sections only, resistors at nominal), and M2C 74 mV above its own in the ff one, so the copy moves by less than 0.02% as IOUT moves from 0.6 to 1.0 V at every corner.
 
 The copy loop is compensated at G by the gate capacitor MC (pfet_01v8, W = L = 20 um, 400 um2 of gate, returned to VDD) through RZ, a res_xhigh_po_0p69 of L = 16 um (about 50 kOhm). The plan counts a gate of this size as 3 pF, but MC's gate sits one VSG of M1 below VDD, near threshold, so it gives 1.7 to 2.7 pF at its operating points (as measured in the second reading of `doc/design_review.rst`). The zero of RZ and MC leaves the copy loop with 78 deg at its worst corner, and with 68 deg when 50 fF is added at RCT and 20 fF at G, as wiring will add (a run of the loop bench at sf_cold_high and 1.98 V). Because MC returns to VDD, G follows VDD during a supply ramp, and M1 and M2 stay off until the copy amplifier's bias is up. PD pulls G and ICASC to VDD, and the buffer and the copy amplifier pull their own bias gates to the rails.
 
@@ -359,7 +359,7 @@ The converter's supply current without the currents proportional to VIN/R (the s
 | fs_hot_high | 6.37 | 56 us | 1.07 | 52 us |
 | sf_cold_high | 4.94 | 76 us | 1.07 | 68 us |
 
-G stays at VDD until the copy amplifier's bias is up, as intended. The peak at 0.2 V comes from the buffer: its output sits near 1.0 V for about 40 us after the ramp at tt, so VM is near 0.5 V when the copy loop starts, and IOUT follows it for about 15 us before the buffer settles. The modulator's startup row will judge whether the third LOW and HIGH times still come out right.
+G stays at VDD until the copy amplifier's bias is up, as intended. The peak at 0.2 V comes from the buffer: its output sits near 1.0 V for about 40 us after the ramp at tt, so VM is near 0.5 V when the copy loop starts, and IOUT follows it: at tt it stays above 1.5 times its settled value from 40 to 51 us after the start of the ramp, with its peak (5.1 times) at 44 us. The modulator's startup row will judge whether the third LOW and HIGH times still come out right.
 
 ### Benches
 
