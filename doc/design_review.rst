@@ -553,7 +553,7 @@ First reading (trial netlist)
      - medium
      - RZ (res_xhigh_po_0p69, L = 16 µm) in series with MC, and MC reduced
        to W = L = 20 µm. The copy loop keeps 78.2° at its worst, and 68.4°
-       with 50 fF added at RCT.
+       with 50 fF added at RCT and 20 fF at G.
    * - 4
      - **MC takes more area than its budget row** (480 µm² of gate, about
        1,170 µm² for two).
