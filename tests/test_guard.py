@@ -1,10 +1,14 @@
 """Guard rings around cells"""
 
+import ast
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from gds import Nets, labels, region, subckt_ports
 from visal.catalog import build
+from visal.primitives import guard
 from visal.primitives.guard import guarded
 from visal.tech import DrawError
 
@@ -70,12 +74,25 @@ def test_only_the_top_carries_labels(draw_cell, name, inner, well):
 
 def test_p_ring_around_a_substrate_tap_is_refused():
     with pytest.raises(DrawError, match=r"'p' cannot enclose dev_nfet_01v8_w1_l0p15_nf1.*substrate"):
-        guarded("p", "dev_nfet_01v8_w1_l0p15_nf1")
+        guarded("p", build("dev_nfet_01v8_w1_l0p15_nf1"))
 
 
 def test_unknown_well_is_refused():
     with pytest.raises(DrawError, match=r"\bwell\b"):
-        guarded("x", "dev_nfet_01v8_w1_l0p15_nf1")
+        guarded("x", build("dev_nfet_01v8_w1_l0p15_nf1"))
+
+
+def test_no_primitive_imports_the_catalog():
+    for path in sorted(Path(guard.__file__).parent.glob("*.py")):
+        print(f"reading the imports of {path.name}")
+        tree = ast.parse(path.read_text())
+        imported = []
+        for node in ast.walk(tree):
+            if isinstance(node, ast.ImportFrom):
+                imported += [node.module or ""] + [alias.name for alias in node.names]
+            elif isinstance(node, ast.Import):
+                imported += [alias.name for alias in node.names]
+        assert not [name for name in imported if name.split(".")[-1] == "catalog"], path.name
 
 
 @pytest.mark.parametrize("name", ["guard_n_dev_nfet_01v8_w1_l0p15", "guard_q_dev_nfet_01v8_w1_l0p15_nf1"])

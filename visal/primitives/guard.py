@@ -14,19 +14,17 @@ def guard_name(well, inner):
     return f"guard_{well}_{inner}"
 
 
-def guarded(well, inner_name, kit="sky130"):
-    """A cell of the catalog inside a guard ring of its own, on port GR.
+def guarded(well, inner, kit="sky130"):
+    """A built cell inside a guard ring of its own, on port GR.
 
     well 'p' draws a p-tap ring in the substrate, for a cell whose devices sit in an n-well with its
     own tap ring. well 'n' draws an n-tap ring on a band of n-well, which collects carriers around a
     cell in the substrate and leaves the cell's own wells alone.
     """
-    from ..catalog import build
-
     tech.check_kit(kit)
     if well not in ("p", "n"):
         raise DrawError(f"guard ring: well = {well!r} must be 'p' (p-tap) or 'n' (n-tap on an n-well band)")
-    inner = build(inner_name)
+    inner_name = inner.name
     taps = inner.region("tap") - inner.region("nwell")
     if well == "p" and not taps.is_empty():
         raise DrawError(f"guard ring: well = 'p' cannot enclose {inner_name}: the cell taps the substrate itself, "
@@ -68,7 +66,5 @@ def _drop_labels(layout):
                 shapes.erase(shape)
 
 
-NAMES = [
-    (pattern(r"guard_(?P<well>[pn])_(?P<inner>.+)"),
-     lambda match: guarded(match["well"], match["inner"])),
-]
+# The catalog builds the enclosed cell and hands it to guarded
+PATTERN = pattern(r"guard_(?P<well>[pn])_(?P<inner>.+)")

@@ -150,7 +150,7 @@ LVS cannot tell which unit is wired to E1, because the nine units are alike, so 
 
 A guard ring is a closed ring of tap with li and met1. `visal.primitives.ring.tap_ring(cell, box, well)` draws one around a box in any cell: with `well` = `p` a p-tap ring in the substrate, with `n` an n-tap ring in an n-well, which either covers the box (a well for PMOS devices, as the pairs and rows use it) or, with `cover=False`, only a band under the ring, 0.84 um wide (nwell.1).
 
-`visal.primitives.guard.guarded(well, cell)` draws any cell of the catalog inside a guard ring of its own, on port GR after the cell's own ports. With `n` the ring is an n-tap on an n-well band, for cells in the substrate (NMOS, resistors, capacitors), kept 1.27 um from any n-well of the cell. With `p` it is a p-tap ring, for cells whose devices sit in an n-well with its own tap ring. A p-tap ring around a cell that taps the substrate itself is refused, because it would join the cell's body to GR. The ring's implant or n-well band is kept 0.5 um from the cell's outline.
+`visal.primitives.guard.guarded(well, cell)` draws a built cell inside a guard ring of its own, on port GR after the cell's own ports. The catalog resolves a name such as `guard_n_dev_nfet_01v8_w1_l0p15_nf1` by building the enclosed cell first and handing it to the guard, so no primitive imports the catalog. With `n` the ring is an n-tap on an n-well band, for cells in the substrate (NMOS, resistors, capacitors), kept 1.27 um from any n-well of the cell. With `p` it is a p-tap ring, for cells whose devices sit in an n-well with its own tap ring. A p-tap ring around a cell that taps the substrate itself is refused, because it would join the cell's body to GR. The ring's implant or n-well band is kept 0.5 um from the cell's outline.
 
 `visal.primitives.ring.guard_ring(well, w, h)` draws a ring around an empty box of `w` by `h` um, with the n-well covering the box for `n`. The box must be at least 0.63 um each way, and the implant hole inside the ring at least 0.265 um2 (the kit's smallest implant hole), so the smallest boxes are 0.63 by 0.95 and 0.765 by 0.765 um. These cells hold no device, and signoff's LVS refuses a cell with no device, so `signoff/rings.toml` gives them DRC and extraction only (see `signoff/pending`).
 
