@@ -27,9 +27,8 @@ def _load(path):
         case = tomllib.load(handle)
     if "base" in case:
         base = _load(path.parent / case["base"])
-        for key in ("row", "cap", "box", "label"):
+        for key in ("row", "cap", "box", "label", "erase", "fill"):
             base[key] = base.get(key, []) + case.get(key, [])
-        base["erase"] = base.get("erase", []) + case.get("erase", [])
         for key in ("top", "schematic"):
             if key in case:
                 base[key] = case[key]
@@ -45,6 +44,15 @@ class Drawing:
 
     def add(self, layer, box):
         self.top.shapes(self.layout.layer(*tech.LAYERS[layer])).insert(box)
+
+    def rectangle(self, item):
+        """A [[box]] or [[fill]] rectangle, with its implant drawn over the same area."""
+        box = _box(item["um"])
+        self.add(item["layer"], box)
+        if "implant" in item:
+            if item["implant"] not in ("psdm", "nsdm"):
+                raise ValueError(f"implant {item['implant']} is neither psdm nor nsdm")
+            self.add(item["implant"], box)
 
     def label(self, layer, text, x, y):
         self.top.shapes(self.layout.layer(*tech.LABELS[layer])).insert(db.Text(text, db.Trans(db.Point(_nm(x), _nm(y)))))
@@ -108,11 +116,13 @@ def build(name, folder):
     for cap in case.get("cap", []):
         drawing.cap(cap)
     for item in case.get("box", []):
-        drawing.add(item["layer"], _box(item["um"]))
+        drawing.rectangle(item)
     for item in case.get("label", []):
         drawing.label(item["layer"], item["text"], *item["at"])
     for item in case.get("erase", []):
         drawing.erase(item)
+    for item in case.get("fill", []):
+        drawing.rectangle(item)
     gds = Path(folder) / f"{name}.gds"
     drawing.layout.write(str(gds))
     return gds, CASES / case["schematic"]

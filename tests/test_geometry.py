@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from layout_cases import CASES, build
+from visal import tech
 from visal.check import geometry
 from visal.check.geometry import MISMATCH, MISSING_DUMMY, OPEN_RING, Group, Unit
 from visal.check.netlist import InputError, read_netlist
@@ -110,6 +111,30 @@ def test_an_nwell_inside_a_closed_loop_passes(case):
     assert report.wells[0][1] == "inside a closed tap loop"
 
 
+@pytest.mark.parametrize("name", ["pair_gap_ntap", "pair_gap_ntap_5nm"])
+def test_a_ptap_ring_closed_with_ntap_fails(case, name):
+    report = case(name)
+    assert categories(report) == [OPEN_RING], report.lines()
+    assert any("group nfet_01v8" in message for _, message in report.findings)
+
+
+def test_a_ptap_ring_closed_with_ptap_passes(case):
+    report = case("pair_gap_ptap")
+    assert report.passed, report.lines()
+
+
+def test_an_ntap_ring_in_an_nwell_closed_with_ptap_fails(case):
+    report = case("nwell_gap_ptap")
+    assert categories(report) == [OPEN_RING], report.lines()
+    assert report.wells[0][1] == "open"
+
+
+def test_an_ntap_ring_in_an_nwell_closed_with_ntap_passes(case):
+    report = case("nwell_gap_ntap")
+    assert report.passed, report.lines()
+    assert report.wells[0][1] == "holds a closed tap loop around its devices"
+
+
 # Dummies
 
 @pytest.mark.parametrize("name, end", [("pair_end_dummy_removed", "left"), ("pair_right_dummy_removed", "right")])
@@ -127,10 +152,67 @@ def test_a_dummy_removed_from_an_array_edge_fails(case, name, slot):
     assert any(f"edge slot at {slot}" in message for _, message in report.findings)
 
 
+def test_a_pair_without_dummies_in_layout_and_schematic_passes(case):
+    # The schematic holds no dummy, so none is asked for at the row ends; the fingers keep the places of pair
+    report = case("pair_no_dummies")
+    assert report.passed, report.lines()
+    [group] = report.groups
+    assert not group.dummies_expected
+    assert group.offset_um == pytest.approx(2.0, abs=1e-3)
+    assert any("dummies none in the schematic" in line for line in report.lines())
+
+
+def _renamed(spice, top, folder):
+    """A copy of a case's schematic with its subcircuit renamed to top, the layout's top cell."""
+    text = spice.read_text()
+    name = next(line.split()[1] for line in text.splitlines() if line.startswith(".subckt"))
+    copy = folder / f"{top}_{spice.name}"
+    copy.write_text(text.replace(f".subckt {name} ", f".subckt {top} "))
+    return copy
+
+
+@pytest.mark.parametrize("drawn, schematic, category", [
+    ("pair", "pair_no_dummies", MISMATCH),
+    ("pair_no_dummies", "pair", MISSING_DUMMY),
+])
+def test_dummies_removed_from_one_side_only_fail(tmp_path, drawn, schematic, category):
+    print(f"layout {drawn} against schematic {schematic}")
+    gds, _ = build(drawn, tmp_path)
+    _, spice = build(schematic, tmp_path)
+    report = geometry.check(gds, _renamed(spice, drawn, tmp_path))
+    assert categories(report) == [category], report.lines()
+
+
 def test_the_array_case_passes_whole(case):
     report = case("mim")
     assert report.passed, report.lines()
     assert report.groups[0].offset_um == pytest.approx(3.0)
+
+
+def test_an_l_shaped_array_offset_matches_the_hand_calculation(case):
+    # Unit centres 1 um inside 3 um slots: T1 at (10, 4) and (4, 10), T2 at (7, 4) and (4, 7), T3 at (4, 4),
+    # so the centroids lie at (7, 7), (5.5, 5.5) and (4, 4) um and T1 to T3 is the farthest pair, 3 * sqrt(2) um
+    report = case("mim_l")
+    [group] = report.groups
+    assert group.offset_um == pytest.approx(3 * math.sqrt(2), abs=1e-3)
+    assert group.offset_pair == ("T1", "T3")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the array's edge is taken as the edge of its bounding "
+                   "rectangle, so the empty top right corner of an L-shaped array is reported as three edge slots "
+                   "without a dummy, though every active unit has a unit in all eight slots around it")
+def test_miss_an_l_shaped_array_with_dummies_around_every_active_unit(case):
+    report = case("mim_l")
+    assert report.passed, report.lines()
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the array's edge is taken as the edge of its bounding "
+                   "rectangle, so a dummy removed from the inner edge of an L-shaped array is found only by the "
+                   "dummy count, and the empty slot beside an active unit is not named")
+def test_miss_a_dummy_removed_from_the_inner_edge_of_an_l_shaped_array(case):
+    report = case("mim_l_inner_dummy_removed")
+    assert categories(report) == [MISSING_DUMMY], report.lines()
+    assert any("(7.000, 10.000)" in message for _, message in report.findings), report.lines()
 
 
 def test_a_group_without_dummies_beside_a_dummied_group_of_its_size_passes(case):
@@ -188,6 +270,30 @@ def test_an_input_that_cannot_be_read_fails(tmp_path, what, inputs, words):
     assert result.returncode == 2
     assert words in result.stdout
     assert "FAIL, unreadable input" in result.stdout
+
+
+@pytest.mark.parametrize("name, words", [
+    ("pair_gap_bare_tap", "the tap at (3.000, 3.200; 3.200, 3.500) lies under neither psdm nor nsdm"),
+    ("pair_gap_bare_tap_5nm", "the tap at (3.000, 3.200; 3.005, 3.500) lies under neither psdm nor nsdm"),
+    ("pair_gap_both_implants", "the tap at (3.000, 3.200; 3.200, 3.500) lies under both psdm and nsdm"),
+])
+def test_tap_of_neither_type_or_of_both_cannot_be_read(tmp_path, name, words):
+    print(f"case {name}")
+    result = run_command(*build(name, tmp_path))
+    assert result.returncode == 2, result.stdout
+    assert words in result.stdout
+    assert "FAIL, unreadable input" in result.stdout
+
+
+def test_tap_of_two_rings_without_implant_names_the_first_ring(tmp_path):
+    gds, spice = build("miss_split_group", tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.top_cell().shapes(layout.layer(*tech.LAYERS["psdm"])).clear()
+    layout.write(str(gds))
+    with pytest.raises(InputError, match=r"the tap at \(-1.500, -1.500; 6.000, 3.500\), one of 2 pieces, lies under "
+                       "neither psdm nor nsdm"):
+        geometry.check(gds, spice)
 
 
 def test_a_schematic_without_the_top_cell_fails(tmp_path):

@@ -160,11 +160,26 @@ class Layout:
             raise InputError(f"{path}: the top cell {self.top.name} is empty")
         labels = self._labels()
         self.top.flatten(-1, True)
+        self.taps = self._typed_taps()
         self._trace()
         self._name_nets(labels)
 
     def region(self, name):
         return db.Region(self.top.begin_shapes_rec(self.layout.layer(*tech.LAYERS[name]))).merged()
+
+    def _typed_taps(self):
+        """Tap by type, {'ptap': region, 'ntap': region}; tap under neither implant or under both cannot be read."""
+        tap = self.region("tap")
+        psdm = self.region("psdm")
+        nsdm = self.region("nsdm")
+        untyped = (("under neither psdm nor nsdm", tap - psdm - nsdm), ("under both psdm and nsdm", tap & psdm & nsdm))
+        for words, pieces in untyped:
+            if not pieces.is_empty():
+                first = min(pieces.each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom))
+                more = f", one of {pieces.count()} pieces," if pieces.count() > 1 else ""
+                raise InputError(f"the tap at {self.box_text(first.bbox())}{more} lies {words}, so whether it is "
+                                 "p-tap or n-tap cannot be read")
+        return {"ptap": tap & psdm, "ntap": tap & nsdm}
 
     def _trace(self):
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
@@ -415,13 +430,17 @@ def _groups(elements):
 
 
 def _loops(layout):
-    """The area inside each closed loop of tap diffusion: [(tap polygon, inside region)]."""
+    """The area inside each closed loop of tap of one type: [(tap polygon, inside region)].
+
+    P-tap and n-tap are traced apart, so a ring whose gap is filled with tap of the other implant stays open.
+    """
     found = []
-    for ring in layout.region("tap").each():
-        if ring.holes() == 0:
-            continue
-        hull = db.Region(db.Polygon(list(ring.each_point_hull())))
-        found.append((db.Region(ring), hull - db.Region(ring)))
+    for taps in layout.taps.values():
+        for ring in taps.each():
+            if ring.holes() == 0:
+                continue
+            hull = db.Region(db.Polygon(list(ring.each_point_hull())))
+            found.append((db.Region(ring), hull - db.Region(ring)))
     return found
 
 
@@ -531,7 +550,7 @@ def check(gds, spice):
             dummies = [unit for signature in signatures for unit in drawn.get(signature, [])]
             _perimeter(layout, report, group, dummies)
 
-    # Closed tap loops around every matched group and every n-well
+    # Closed loops of one tap type around every matched group and every n-well
     loops = _loops(layout)
     for group in report.groups:
         region = db.Region()
@@ -539,7 +558,7 @@ def check(gds, spice):
             for unit in units_of_member:
                 region.insert(unit.box)
         if not region.is_empty() and not _enclosed(region, loops):
-            report.add(OPEN_RING, f"group {group.label} is not enclosed by a closed loop of tap diffusion")
+            report.add(OPEN_RING, f"group {group.label} is not enclosed by a closed loop of p-tap or of n-tap")
     devices = db.Region()
     for unit in units:
         devices.insert(unit.box)
@@ -553,7 +572,7 @@ def check(gds, spice):
         else:
             verdict = "open"
             report.add(OPEN_RING, f"the n-well at {layout.box_text(well.bbox())} is not enclosed by a closed loop of "
-                       "tap diffusion, and holds none around its devices")
+                       "p-tap or of n-tap, and holds none around its devices")
         report.wells.append((layout.box_text(well.bbox()), verdict))
     return report
 

@@ -75,13 +75,17 @@ at = [-0.25, 4.0]
 # Ring sides: bottom, top, left, right
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-2.0, -2.0, 13.5, -1.7]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-2.0, 10.2, 13.5, 10.5]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-2.0, -2.0, -1.7, 10.5]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [13.2, -2.0, 13.5, 10.5]

@@ -20,27 +20,35 @@ gates = ["GC", "GC", "GD", "GD"]
 # First ring: bottom, top, left, right
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, -1.5, 6.0, -1.2]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, 3.2, 6.0, 3.5]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, -1.5, -1.2, 3.5]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [5.7, -1.5, 6.0, 3.5]
 
 # Second ring: bottom, top, left, right
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, 4.5, 6.0, 4.8]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, 9.2, 6.0, 9.5]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, 4.5, -1.2, 9.5]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [5.7, 4.5, 6.0, 9.5]

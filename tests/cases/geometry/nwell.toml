@@ -17,13 +17,17 @@ um = [-1.5, -1.5, 3.0, 2.5]
 # Ring sides: bottom, top, left, right
 [[box]]
 layer = "tap"
+implant = "nsdm"
 um = [-1.0, -1.0, 2.5, -0.7]
 [[box]]
 layer = "tap"
+implant = "nsdm"
 um = [-1.0, 1.7, 2.5, 2.0]
 [[box]]
 layer = "tap"
+implant = "nsdm"
 um = [-1.0, -1.0, -0.7, 2.0]
 [[box]]
 layer = "tap"
+implant = "nsdm"
 um = [2.2, -1.0, 2.5, 2.0]

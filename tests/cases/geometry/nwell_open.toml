@@ -1,6 +1,6 @@
-# The pfet's n-well with the right side of its n-tap ring gone, and no ring outside the well
+# The pfet's n-well with the right side of its n-tap ring (tap and nsdm) gone, and no ring outside the well
 base = "nwell.toml"
 
 [[erase]]
-layers = ["tap"]
+layers = ["tap", "nsdm"]
 um = [2.1, -1.1, 2.6, 2.1]

@@ -13,15 +13,19 @@ gates = ["B", "GA", "GA", "GB", "GB", "B"]
 # Ring sides: bottom, top, left, right, on tap, li and met1
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, -1.5, 8.0, -1.2]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, 3.2, 8.0, 3.5]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, -1.5, -1.2, 3.5]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [7.7, -1.5, 8.0, 3.5]
 [[box]]
 layer = "li"

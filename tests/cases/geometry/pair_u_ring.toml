@@ -1,6 +1,6 @@
-# The pair with its ring's right side gone from tap, li and met1, so the ring is a U
+# The pair with its ring's right side gone from tap, psdm, li and met1, so the ring is a U
 base = "pair.toml"
 
 [[erase]]
-layers = ["tap", "li", "met1"]
+layers = ["tap", "psdm", "li", "met1"]
 um = [7.6, -1.6, 8.1, 3.6]

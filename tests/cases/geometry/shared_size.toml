@@ -13,15 +13,18 @@ gates = ["GC", "GC", "GD", "GD"]
 
 # Open the top side between the corners, and raise it above the second pair
 [[erase]]
-layers = ["tap", "li", "met1"]
+layers = ["tap", "psdm", "li", "met1"]
 um = [-1.15, 3.1, 7.65, 3.6]
 
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, 7.2, 8.0, 7.5]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, 3.0, -1.2, 7.5]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [7.7, 3.0, 8.0, 7.5]

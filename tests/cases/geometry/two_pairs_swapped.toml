@@ -20,13 +20,17 @@ gates = ["GE", "GE", "GF", "GF"]
 # Ring sides: bottom, top, left, right
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, -1.5, 8.5, -1.2]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, 7.2, 8.5, 7.5]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [-1.5, -1.5, -1.2, 7.5]
 [[box]]
 layer = "tap"
+implant = "psdm"
 um = [8.2, -1.5, 8.5, 7.5]
