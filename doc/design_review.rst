@@ -183,9 +183,10 @@ Findings
        primitive draws its dummy ring only when asked. Five 30 by 30 µm units
        without a ring (``mim_w30_l30_g5_d0``, 9.1 pF from the kit's 2 fF/µm² and
        0.19 fF/µm) take 6,580 µm²,
-       and the 1:2:4 array of 5 by 5 µm units with its ring
-       (``mim_w5_l5_g1x2x4_d1``) takes 1,548 µm², both from the area figures of
-       ``signoff run signoff/primitives.toml`` on 2026-12-21.
+       (area figure of ``signoff run signoff/primitives.toml`` on 2026-12-21).
+       The 1:2:4 array of 5 by 5 µm units with its ring
+       (``mim_w5_l5_g1x2x4_d1``) takes 2,045 µm² with the shielded lanes that
+       hold its ratio (area figure of the same run on 2026-12-22).
 
 Second review
 =============

@@ -9,7 +9,7 @@ import pytest
 from gds import boxes, read, region, subckt_ports
 from visal import catalog
 from visal.magic import parse_spice
-from visal.primitives.mim import mim_array
+from visal.primitives.mim import assign, grid_size, mim_array
 from visal.tech import DrawError
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -57,18 +57,23 @@ def pin_box(pin):
 
 
 def net_of(drawn, pin):
-    """The met3, via3 and met4 joined to a pin, grown until nothing more is reached.
+    """The met2 to met4 and their vias joined to a pin, grown until nothing more is reached.
 
     A via3 over capm joins met4 to the capacitor's top plate, not to met3, so it is left out.
     """
-    layers = {name: region(drawn.layout, drawn.top, name) for name in ("met3", "via3", "met4")}
+    metals = ("met2", "met3", "met4")
+    vias = {"via2": ("met2", "met3"), "via3": ("met3", "met4")}
+    layers = {name: region(drawn.layout, drawn.top, name) for name in metals + tuple(vias)}
     layers["via3"] = layers["via3"].not_interacting(region(drawn.layout, drawn.top, "capm"))
     reached = {name: db.Region() for name in layers}
     reached[pin["layer"]] = layers[pin["layer"]].interacting(db.Region(pin_box(pin)))
     while True:
-        vias = layers["via3"].interacting(reached["met3"]) + layers["via3"].interacting(reached["met4"])
-        grown = {"met3": layers["met3"].interacting(vias) + reached["met3"],
-                 "met4": layers["met4"].interacting(vias) + reached["met4"], "via3": vias}
+        grown = dict(reached)
+        for via, (lower, upper) in vias.items():
+            grown[via] = layers[via].interacting(reached[lower]) + layers[via].interacting(reached[upper])
+        for metal in metals:
+            joined = [via for via, ends in vias.items() if metal in ends]
+            grown[metal] = reached[metal] + sum((layers[metal].interacting(grown[via]) for via in joined), db.Region())
         grown = {name: shapes.merged() for name, shapes in grown.items()}
         if all((grown[name] ^ reached[name]).is_empty() for name in layers):
             return reached
@@ -159,3 +164,31 @@ def test_centroid_offsets_of_two_single_units_are_half_their_pitch(drawn):
     half = (right.center().x - left.center().x) / 2 / 1000
     assert right.center().y == left.center().y
     assert cell.pins["notes"]["centroid_offset_um"] == {"T1": [round(-half, 3), 0.0], "T2": [round(half, 3), 0.0]}
+
+
+# Group lists with several odd counts, each in two orders
+ODD_SHARING = [[1, 1, 2, 4, 8], [8, 4, 2, 1, 1], [3, 3], [1, 3], [3, 1], [1, 1, 1], [1, 1, 2, 4, 8, 16], [16, 8, 4, 2, 1, 1]]
+
+
+@pytest.mark.parametrize("groups", ODD_SHARING, ids=["x".join(map(str, groups)) for groups in ODD_SHARING])
+def test_a_unit_without_its_partner_sits_in_the_centre_row(groups):
+    # A unit's stub and lane are set by its row, so a group holds its share of the wiring only if each of
+    # its units off the centre row has its mirror partner in the same group
+    columns, rows = grid_size(groups)
+    owner = assign(groups, columns, rows)
+    print(f"{groups}: {columns} by {rows}")
+    for (c, r), key in owner.items():
+        if key is not None and owner.get((columns - 1 - c, rows - 1 - r)) != key:
+            assert 2 * r == rows - 1, f"unit of group {key + 1} at column {c}, row {r} has no partner and is off the centre row"
+    assert sorted(key for key in owner.values() if key is not None) == sorted(
+        index for index, count in enumerate(groups) for _ in range(count))
+
+
+def test_a_lone_group_keeps_the_squarest_grid():
+    assert grid_size([5]) == (3, 2)
+    assert grid_size([1]) == (1, 1)
+
+
+def test_ratioed_arrays_are_routed_in_shielded_lanes_and_a_lone_group_is_joined(drawn):
+    assert drawn["mim_w5_l5_g1x2x4_d1"].pins["notes"]["routing"] == "shielded"
+    assert drawn["mim_w2_l2_g1_d0"].pins["notes"]["routing"] == "joined"

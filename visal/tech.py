@@ -87,7 +87,10 @@ RULES = {
     "met3_space_wide": 400,  # beside met3 wider than 3 um (m3.3c, m3.3d)
     "met4_space_wide": 400,  # beside met4 wider than 3 um (m4.5a, m4.5b)
     "met4_area": 240000,  # nm2 (m4.4a)
+    "met3_area": 240000,  # nm2 (m3.6)
+    "met4_width": 300,  # (m4.1)
     "capm_space": 840,  # (capm.2a)
+    "capm_via3_space": 80,  # (capm.5)
     "capm_met3_space": 1340,  # met3 off the bottom plate: 1.2 um from the plate 0.14 um around capm (capm.2b, capm.3)
 }
 

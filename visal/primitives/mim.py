@@ -10,7 +10,7 @@ from ..cell import Cell
 from ..names import COUNTS, NUMBER, counts, counts_word, pattern, size_word, value
 from ..tech import RULES, DrawError
 from .device import boxes
-from .ring import ring_pin, tap_ring
+from .ring import MET1_WIDTH, ring_pin, tap_ring
 
 DEVICE = "cap_mim_m3_1"
 RING_MARGIN = 300
@@ -21,9 +21,31 @@ VIA3 = RULES["via3"]
 WIRE = VIA3 + 2 * RULES["met4_via3_enclosure"]
 WIRE_PITCH = WIRE + RULES["met4_space_wide"]
 TRACK = VIA3 + 2 * RULES["met3_via3_enclosure_end"]
-TRACK_PITCH = TRACK + RULES["met3_space_wide"]
 PAD = math.ceil(RULES["met4_area"] / WIRE / RULES["grid"]) * RULES["grid"]
 ROW_GAP = RULES["capm_space"]
+
+# Shielded lanes: a lane, then BOT or B metal as wide as the plane needs between two islands' holes
+VIA2_HALF = RULES["via2"] // 2
+ISLAND_WIDTH = VIA3 + 2 * RULES["met3_via3_enclosure_end"]
+# Magic's wide-metal checks (m3.3c, m4.5a) flag a space of exactly 0.4 um beside a hole or notch in
+# wide metal, so fill and holes keep 50 nm more.
+HOLE_MARGIN = RULES["met3_space_wide"] + 50
+FILL_SPACE = RULES["met4_space_wide"] + 50
+ISLAND_HOLE = ISLAND_WIDTH + 2 * HOLE_MARGIN
+LANE_PITCH = ISLAND_HOLE + RULES["met3_width"]
+SHIELD = LANE_PITCH - WIRE - 2 * FILL_SPACE
+
+# Drops and met2 tracks: via2 at the track, via3 above it on one island of the met3 area rule
+VIA3_RISE = VIA2_HALF + RULES["met3_via2_enclosure"] + VIA3 // 2
+ISLAND_HEIGHT = max(math.ceil(RULES["met3_area"] / ISLAND_WIDTH / RULES["grid"]) * RULES["grid"],
+                    VIA3_RISE + VIA3 // 2 + RULES["met3_via3_enclosure_end"] + VIA2_HALF + RULES["met3_via2_enclosure"])
+TRACK_WIDTH = RULES["via2"] + 2 * RULES["met2_via2_enclosure"]
+LEVEL_PITCH = 2 * (TRACK_WIDTH + RULES["met2_space"])
+TRACK_MARGIN = ISLAND_HEIGHT + HOLE_MARGIN + RULES["met3_width"]
+SHIELD_END = 1000
+VIA2_END = VIA2_HALF + RULES["met2_via2_enclosure_end"]
+VIA_FILL_PITCH = 3000
+VIA3_CLEAR = 2 * VIA3 + RULES["met3_via3_enclosure_end"]
 
 
 @dataclass
@@ -75,22 +97,31 @@ def grid_size(groups):
     """Columns and rows of a grid as near square as the counts allow.
 
     Of the grids around the square root of the count, the one that brings the groups' centroids
-    nearest the centre wins, then the one with the fewest slots, then the squarest.
+    nearest the centre wins, then the one with the fewest slots, then the squarest. Ratioed groups
+    also look at every grid up to twice as long as it is wide, and first take one that leaves no
+    unit off the centre row without its partner of the same group, because a unit's lane and stub
+    are set by its row.
     """
     total = sum(groups)
     side = math.ceil(math.sqrt(total))
     candidates = [(c, r) for c in (side, side + 1) for r in range(math.ceil(total / c), c + 1)]
+    if len(groups) > 1:
+        wider = [(math.ceil(total / r) + extra, r) for r in range(1, total + 1) for extra in (0, 1)]
+        candidates += [(c, r) for c, r in wider if max(c, r) <= 2 * min(c, r) and (c, r) not in candidates]
 
     def score(size):
         columns, rows = size
+        if len(groups) == 1:
+            return (0, 0.0, columns * rows, columns - rows)
+        owner = assign(groups, columns, rows)
+        centre = ((columns - 1) / 2, (rows - 1) / 2)
         offset = 0.0
-        if len(groups) > 1:
-            owner = assign(groups, columns, rows)
-            centre = ((columns - 1) / 2, (rows - 1) / 2)
-            for index, count in enumerate(groups):
-                slots = [slot for slot, key in owner.items() if key == index]
-                offset += math.hypot(sum(c for c, r in slots) / count - centre[0], sum(r for c, r in slots) / count - centre[1])
-        return (round(offset, 6), columns * rows, columns - rows)
+        for index, count in enumerate(groups):
+            slots = [slot for slot, key in owner.items() if key == index]
+            offset += math.hypot(sum(c for c, r in slots) / count - centre[0], sum(r for c, r in slots) / count - centre[1])
+        unpaired = sum(1 for (c, r), key in owner.items() if key is not None and 2 * r != rows - 1
+                       and owner.get((columns - 1 - c, rows - 1 - r)) != key)
+        return (unpaired, round(offset, 6), columns * rows, abs(columns - rows), -columns)
 
     return min(candidates, key=score)
 
@@ -128,9 +159,12 @@ def assign(groups, columns, rows):
         owner[orbits[0][0]] = odd.pop(0)
         needs[owner[orbits[0][0]]] -= 1
 
-    # Share a pair between two odd groups, near the centre unless one of them is the free slots
+    # Share a pair between two odd groups, in the centre row where there is one, so that both units
+    # get the same lane; near the centre unless one of them is the free slots
     for first, second in zip(odd[0::2], odd[1::2]):
-        orbit = pairs.pop(-1 if None in (first, second) else 0)
+        level = [index for index, orbit in enumerate(pairs) if 2 * orbit[0][1] == rows - 1]
+        choices = level or list(range(len(pairs)))
+        orbit = pairs.pop(choices[-1] if None in (first, second) else choices[0])
         owner[orbit[0]], owner[orbit[1]] = first, second
         needs[first] -= 1
         needs[second] -= 1
@@ -190,87 +224,18 @@ def _drawn(generated, groups, ring):
                 if owner.get((c, r)) is None:
                     owner[(c, r)] = DUMMY
 
-    # Order each column's wires so that the unit nearest the top runs closest to its plate
-    tracks = {}
-    for c in range(columns):
-        active = [r for r in range(rows) if owner.get((c, r)) not in (None, DUMMY)]
-        for k, r in enumerate(sorted(active, reverse=True)):
-            tracks[(c, r)] = k
-    depth = max(tracks.values()) + 1
-
-    # Pitches: a channel of depth wires left of each column's top plates
-    space = RULES["met4_space_wide"]
-    column_pitch = unit.strip.right + space + depth * WIRE_PITCH - unit.plate.left
-    row_pitch = unit.capm.height() + ROW_GAP
-
-    def corner(c, r):
-        """Lower left of the capm of a slot."""
-        return db.Point(c * column_pitch, r * row_pitch)
+    # Route a lone group through shared channels, ratioed groups through shielded lanes
+    route = _joined if len(groups) == 1 else _shielded
+    corner, pins, plate, metal = route(cell, unit, owner, columns, rows, len(groups))
 
     # Units
     for (c, r), key in owner.items():
-        if key is None:
-            continue
-        at = corner(c, r)
-        cell.place(child, at.x - unit.capm.left, at.y - unit.capm.bottom)
+        if key is not None:
+            at = corner(c, r)
+            cell.place(child, at.x - unit.capm.left, at.y - unit.capm.bottom)
 
-    # Bottom plate over the whole grid
-    plate = db.Box(unit.met3.right - column_pitch - unit.capm.left, unit.met3.bottom - unit.capm.bottom,
-                   (columns - 1) * column_pitch + unit.met3.right - unit.capm.left,
-                   (rows - 1) * row_pitch + unit.met3.top - unit.capm.bottom)
-    cell.add("met3", plate)
-
-    def moved(box, c, r):
-        at = corner(c, r)
-        return box.moved(at.x - unit.capm.left, at.y - unit.capm.bottom)
-
-    # Dummy top plates to their own contact strips
-    for (c, r), key in owner.items():
-        if key != DUMMY:
-            continue
-        top, strip = moved(unit.plate, c, r), moved(unit.strip, c, r)
-        middle = top.center().y
-        cell.add("met4", db.Box(top.right - WIRE, middle - WIRE // 2, strip.left + WIRE, middle + WIRE // 2))
-
-    # Wires from each top plate left into its channel
-    wires = {index: [] for index in range(len(groups))}
-    for (c, r), k in tracks.items():
-        top = moved(unit.plate, c, r)
-        x = top.left - space - WIRE // 2 - k * WIRE_PITCH
-        y = top.center().y
-        cell.add("met4", db.Box(x - WIRE // 2, y - WIRE // 2, top.left + WIRE, y + WIRE // 2))
-        wires[owner[(c, r)]].append((x, y))
-
-    # Heights of the tracks above the grid, one for each group of more than one wire
-    joined = [index for index in range(len(groups)) if len(wires[index]) > 1]
-    first = (rows - 1) * row_pitch + unit.capm.height() + RULES["capm_met3_space"] + TRACK // 2
-    heights = {index: first + k * TRACK_PITCH for k, index in enumerate(joined)}
-    ceiling = first + max(len(joined) - 1, 0) * TRACK_PITCH + TRACK // 2 + space + PAD
-
-    # Take a lone group's track in met4, since no other wire crosses it
-    lone = len(groups) == 1
-
-    # Wires up to their group's track, the rightmost on to its pin at the top edge
-    pins = {}
-    for index, found in wires.items():
-        riser = max(x for x, y in found)
-        height = heights.get(index)
-        for x, y in found:
-            end = ceiling if x == riser else height + WIRE // 2
-            cell.add("met4", db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, end))
-            if height is not None and not lone:
-                via3(cell, x, height)
-        if height is not None:
-            left = min(x for x, y in found)
-            half = WIRE // 2 if lone else TRACK // 2
-            cell.add("met4" if lone else "met3", db.Box(left - half, height - half, riser + half, height + half))
-        pins[names[index]] = db.Box(riser - WIRE // 2, ceiling - PAD, riser + WIRE // 2, ceiling)
-
-    # Substrate ring
-    metal = tap_ring(cell, cell.top.bbox().enlarged(RING_MARGIN, RING_MARGIN), "p")
-
-    for name in names:
-        cell.pin(name, "met4", pins[name])
+    for index, name in enumerate(names):
+        cell.pin(name, "met4", pins[index])
     corner_size = WIRE_PITCH
     cell.pin("BOT", "met3", db.Box(plate.left, plate.bottom, plate.left + corner_size, plate.bottom + corner_size))
     cell.pin("B", "met1", ring_pin(metal))
@@ -290,24 +255,286 @@ def _drawn(generated, groups, ring):
         units.append((f"XDUM{index + 1}", DUMMY, slot))
         cell.element(units[-1][0], generated.kind.model, ("BOT", "BOT"), **size)
 
-    # Centroid of each group against the grid's centre
-    middle = db.DPoint((columns - 1) * column_pitch / 2, (rows - 1) * row_pitch / 2)
+    # Centroid of each group against the centre of the grid's slots
+    first, last = corner(0, 0), corner(columns - 1, rows - 1)
+    middle = db.DPoint((first.x + last.x) / 2, (first.y + last.y) / 2)
     offsets = {}
     for index, name in enumerate(names):
         points = [corner(*slot) for slot in slots if owner[slot] == index]
         offsets[name] = [round((sum(point.x for point in points) / len(points) - middle.x) / 1000, 3),
                          round((sum(point.y for point in points) / len(points) - middle.y) / 1000, 3)]
     cell.notes = {"device": DEVICE, "w": w, "l": l, "groups": groups, "ring": ring, "columns": columns, "rows": rows,
+                  "routing": "joined" if len(groups) == 1 else "shielded",
                   "generator_cell": generated.cell, "centroid_offset_um": offsets,
                   "units": [{"element": element, "group": group, "column": slot[0], "row": slot[1]}
                             for element, group, slot in units]}
     return cell
 
 
-def via3(cell, x, y):
-    """A via3 centred at (x, y); the wire above and the track below enclose it."""
-    half = VIA3 // 2
-    cell.add("via3", db.Box(x - half, y - half, x + half, y + half))
+def _tie_dummies(cell, unit, owner, moved):
+    """Join each dummy's top plate to its own contact strip; returns the ties."""
+    ties = db.Region()
+    for (c, r), key in owner.items():
+        if key != DUMMY:
+            continue
+        top, strip = moved(unit.plate, c, r), moved(unit.strip, c, r)
+        middle = top.center().y
+        tie = db.Box(top.right - WIRE, middle - WIRE // 2, strip.left + WIRE, middle + WIRE // 2)
+        cell.add("met4", tie)
+        ties.insert(tie)
+    return ties
+
+
+def _joined(cell, unit, owner, columns, rows, count):
+    """Wires of one group in a channel left of each column, joined on a met4 track above the grid.
+
+    Returns the slot corner function, the pin box of the group, the bottom plate and the ring's met1.
+    """
+    # Order each column's wires so that the unit nearest the top runs closest to its plate
+    tracks = {}
+    for c in range(columns):
+        active = [r for r in range(rows) if owner.get((c, r)) not in (None, DUMMY)]
+        for k, r in enumerate(sorted(active, reverse=True)):
+            tracks[(c, r)] = k
+    depth = max(tracks.values()) + 1
+
+    # Pitches: a channel of depth wires left of each column's top plates
+    space = RULES["met4_space_wide"]
+    column_pitch = unit.strip.right + space + depth * WIRE_PITCH - unit.plate.left
+    row_pitch = unit.capm.height() + ROW_GAP
+
+    def corner(c, r):
+        """Lower left of the capm of a slot."""
+        return db.Point(c * column_pitch, r * row_pitch)
+
+    def moved(box, c, r):
+        at = corner(c, r)
+        return box.moved(at.x - unit.capm.left, at.y - unit.capm.bottom)
+
+    # Bottom plate over the whole grid
+    plate = db.Box(unit.met3.right - column_pitch - unit.capm.left, unit.met3.bottom - unit.capm.bottom,
+                   (columns - 1) * column_pitch + unit.met3.right - unit.capm.left,
+                   (rows - 1) * row_pitch + unit.met3.top - unit.capm.bottom)
+    cell.add("met3", plate)
+    _tie_dummies(cell, unit, owner, moved)
+
+    # Wires from each top plate left into its channel, up to a met4 track above the grid
+    wires = []
+    for (c, r), k in tracks.items():
+        top = moved(unit.plate, c, r)
+        x = top.left - space - WIRE // 2 - k * WIRE_PITCH
+        y = top.center().y
+        cell.add("met4", db.Box(x - WIRE // 2, y - WIRE // 2, top.left + WIRE, y + WIRE // 2))
+        wires.append((x, y))
+    height = (rows - 1) * row_pitch + unit.capm.height() + RULES["capm_met3_space"] + TRACK // 2
+    ceiling = height + TRACK // 2 + space + PAD
+    riser = max(x for x, y in wires)
+    for x, y in wires:
+        end = ceiling if x == riser else height + WIRE // 2
+        cell.add("met4", db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, end))
+    if len(wires) > 1:
+        left = min(x for x, y in wires)
+        cell.add("met4", db.Box(left - WIRE // 2, height - WIRE // 2, riser + WIRE // 2, height + WIRE // 2))
+    pin = db.Box(riser - WIRE // 2, ceiling - PAD, riser + WIRE // 2, ceiling)
+
+    # Substrate ring
+    metal = tap_ring(cell, cell.top.bbox().enlarged(RING_MARGIN, RING_MARGIN), "p")
+    return corner, [pin], plate, metal
+
+
+def _shielded(cell, unit, owner, columns, rows, count):
+    """Each unit's own stub and lane in shielded channels, joined on met2 tracks under a met3 shield.
+
+    Every slot row has a lane position in each channel, the top row nearest the plates, so a unit and
+    its partner mirrored through the centre have stubs and lanes that add up to the same length. Up to
+    a shield's width past the outer rows, every lane, stub and unit is boxed in BOT fill at one spacing,
+    over the bottom plate. Above that the lanes run between fill on B to the group tracks, which lie on
+    met2 under a met3 plane on B, so the joins add no capacitance to BOT and no track sees another
+    group's.
+    Returns the slot corner function, the pin box of each group, the bottom plate and the ring's met1.
+    """
+    space = FILL_SPACE
+    active = {slot: key for slot, key in owner.items() if key not in (None, DUMMY)}
+    low = min(r for c, r in active)
+    high = max(r for c, r in active)
+    positions = high - low + 1
+
+    # Columns: a full channel left of each column that holds a unit of a group, and left of its mirror
+    # column, so that the slots lie symmetric about the centre
+    channel = positions * LANE_PITCH + space
+    used = {c for c, r in active}
+    lefts = []
+    x = SHIELD
+    for c in range(columns):
+        if c in used or (c > 0 and columns - c in used):
+            x += channel
+        else:
+            x += space
+        lefts.append(x - (unit.plate.left - unit.capm.left))
+        x = lefts[-1] + unit.strip.right - unit.capm.left
+    right = x
+    row_pitch = unit.capm.height() + ROW_GAP
+
+    def corner(c, r):
+        """Lower left of the capm of a slot."""
+        return db.Point(lefts[c], r * row_pitch)
+
+    def moved(box, c, r):
+        at = corner(c, r)
+        return box.moved(at.x - unit.capm.left, at.y - unit.capm.bottom)
+
+    # Bottom plate under the whole grid and its channels
+    plate = db.Box(0, unit.met3.bottom - unit.capm.bottom, right,
+                   (rows - 1) * row_pitch + unit.met3.top - unit.capm.bottom)
+    cell.add("met3", plate)
+    ties = _tie_dummies(cell, unit, owner, moved)
+    capm_top = (rows - 1) * row_pitch + unit.capm.height()
+
+    # Heights: a gap off the capacitors, the plane on B, one met2 track for each group of several units
+    counts = {}
+    for key in active.values():
+        counts[key] = counts.get(key, 0) + 1
+    joined = [key for key in range(count) if counts.get(key, 0) > 1]
+    plane_bottom = capm_top + RULES["capm_met3_space"]
+    level = {key: plane_bottom + TRACK_MARGIN + k * LEVEL_PITCH for k, key in enumerate(joined)}
+    plane_top = plane_bottom + 2 * TRACK_MARGIN + max(len(joined) - 1, 0) * LEVEL_PITCH
+    ceiling = plane_top + PAD
+
+    # Stubs and lanes, the rightmost lane of each group on to its pin
+    lanes = {key: [] for key in range(count)}
+    keepout = db.Region()
+    for (c, r), key in sorted(active.items()):
+        top = moved(unit.plate, c, r)
+        x = top.left - 2 * space - SHIELD - WIRE // 2 - (high - r) * LANE_PITCH
+        y = top.center().y
+        stub = db.Box(x - WIRE // 2, y - WIRE // 2, top.left + WIRE, y + WIRE // 2)
+        cell.add("met4", stub)
+        keepout.insert(stub.enlarged(space, space))
+        lanes[key].append((x, y))
+    pins = []
+    for key in range(count):
+        riser = max(x for x, y in lanes[key])
+        for x, y in lanes[key]:
+            end = ceiling if x == riser else level[key] + VIA3_RISE + VIA3 // 2 + RULES["met4_via3_enclosure"]
+            lane = db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, end)
+            cell.add("met4", lane)
+            keepout.insert(lane.enlarged(space, space))
+            if key in level:
+                _drop(cell, x, level[key])
+        if key in level:
+            xs = [x for x, y in lanes[key]]
+            half = ISLAND_WIDTH // 2
+            cell.add("met2", db.Box(min(xs) - half, level[key] - TRACK_WIDTH // 2, max(xs) + half,
+                                    level[key] + TRACK_WIDTH // 2))
+        pins.append(db.Box(riser - WIRE // 2, ceiling - PAD, riser + WIRE // 2, ceiling))
+
+    # Fill on BOT clear of every unit's met4, stub, lane and dummy tie, over the bottom plate
+    keepout += ties.sized(space)
+    for (c, r), key in owner.items():
+        if key is not None:
+            keepout.insert(moved(unit.plate, c, r).enlarged(space, space))
+            keepout.insert(moved(unit.strip, c, r).enlarged(space, space))
+    # Reach a shield's width past the outer plates, so that the outer rows see fill as the inner ones do
+    reach = space + SHIELD
+    fill_bottom = moved(unit.plate, 0, 0).bottom - reach
+    fill_top = moved(unit.plate, 0, rows - 1).top + reach
+    bottom_fill = _fill(db.Region(db.Box(0, fill_bottom, right, fill_top)) - keepout)
+    _insert(cell, "met4", bottom_fill)
+    capm = db.Region([moved(unit.capm, c, r) for (c, r), key in owner.items() if key is not None])
+    _vias(cell, bottom_fill, db.Region(plate) - capm.sized(RULES["capm_via3_space"]))
+
+    # Shields between the tracks on met2, the ring and the plane on B above the gap
+    margin = SHIELD_END
+    for upper, lower in zip(joined[1:], joined[:-1]):
+        middle = (level[upper] + level[lower]) // 2
+        shield = db.Box(-margin, middle - TRACK_WIDTH // 2, right + margin, middle + TRACK_WIDTH // 2)
+        cell.add("met2", shield)
+        for x in (shield.left + VIA2_END, shield.right - VIA2_END):
+            _square(cell, "via2", x, middle, RULES["via2"])
+    metal = tap_ring(cell, cell.top.bbox().enlarged(RING_MARGIN, RING_MARGIN), "p")
+    plane = db.Region(db.Box(metal.left, plane_bottom, metal.right, plane_top))
+    for key in joined:
+        for x, y in lanes[key]:
+            plane -= db.Region(_island(x, level[key]).enlarged(HOLE_MARGIN, HOLE_MARGIN))
+    _insert(cell, "met3", plane)
+    # Tie the plane to the ring below the first track, clear of the met2 shields
+    for x, inward in ((metal.left, 1), (metal.right - MET1_WIDTH, -1)):
+        _ring_tie(cell, x + MET1_WIDTH // 2, plane_bottom + TRACK_MARGIN // 3, inward)
+
+    # Fill on B between the lanes above the gap, tied to the plane
+    top_fill = _fill(db.Region(db.Box(0, fill_top + space, right, ceiling)) - keepout)
+    _insert(cell, "met4", top_fill)
+    _vias(cell, top_fill, plane)
+    return corner, pins, plate, metal
+
+
+def _island(x, height):
+    """The met3 island of a drop to the track at height."""
+    bottom = height - VIA2_HALF - RULES["met3_via2_enclosure"]
+    return db.Box(x - ISLAND_WIDTH // 2, bottom, x + ISLAND_WIDTH // 2, bottom + ISLAND_HEIGHT)
+
+
+def _drop(cell, x, height):
+    """A lane's drop through the plane: via3 onto a met3 island, via2 down to the track at height."""
+    cell.add("met3", _island(x, height))
+    _square(cell, "via2", x, height, RULES["via2"])
+    _square(cell, "via3", x, height + VIA3_RISE, VIA3)
+
+
+def _ring_tie(cell, x, y, inward):
+    """Join the plane to the ring's met1 at (x, y): a via on the ring, met2, and a via2 set inward (+1 or -1)."""
+    pad = RULES["via"] + 2 * RULES["met1_via_enclosure_end"]
+    cell.add("met1", db.Box(x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2))
+    _square(cell, "via", x, y, RULES["via"])
+    shift = inward * (pad // 2 + RULES["met2_space"] + VIA2_HALF)
+    reach = pad // 2 + abs(shift) + VIA2_HALF + RULES["met2_via2_enclosure_end"] - pad // 2
+    left, right = (x - pad // 2, x + reach) if inward > 0 else (x - reach, x + pad // 2)
+    cell.add("met2", db.Box(left, y - pad // 2, right, y + pad // 2))
+    _square(cell, "via2", x + shift, y, RULES["via2"])
+
+
+def _square(cell, layer, x, y, size):
+    half = size // 2
+    cell.add(layer, db.Box(x - half, y - half, x + half, y + half))
+
+
+def _fill(region):
+    """Metal fill in a region: pieces narrower than the width rule or below the area rule are left out."""
+    half = RULES["met4_width"] // 2
+    opened = region.sized(-half).sized(half) & region
+    return db.Region([polygon for polygon in opened.merged().each() if polygon.area() >= RULES["met4_area"]])
+
+
+def _insert(cell, layer, region):
+    shapes = cell.top.shapes(cell.layer(layer))
+    for polygon in region.each():
+        shapes.insert(polygon)
+
+
+def _vias(cell, fill, allowed):
+    """via3 from each piece of fill down to the met3 below it, along the piece at a fixed pitch."""
+    centres = fill.sized(-(VIA3 // 2 + RULES["met4_via3_enclosure"])) & allowed.sized(
+        -(VIA3 // 2 + RULES["met3_via3_enclosure_end"]))
+    taken = []
+    for polygon in fill.each():
+        placed = 0
+        for piece in (centres & db.Region(polygon)).each():
+            for convex in piece.decompose_convex():
+                box = convex.bbox()
+                along = box.width() >= box.height()
+                length = box.width() if along else box.height()
+                steps = max(1, length // VIA_FILL_PITCH)
+                for step in range(steps):
+                    offset = length * (2 * step + 1) // (2 * steps)
+                    point = (db.Point(box.left + offset, box.center().y) if along
+                             else db.Point(box.center().x, box.bottom + offset))
+                    point = db.Point(point.x // RULES["grid"] * RULES["grid"], point.y // RULES["grid"] * RULES["grid"])
+                    if convex.inside(point) and all(point.distance(other) >= VIA3_CLEAR for other in taken):
+                        _square(cell, "via3", point.x, point.y, VIA3)
+                        taken.append(point)
+                        placed += 1
+        if not placed:
+            raise DrawError(f"mim: a piece of fill at {polygon.bbox()} has no room for a via3 to the met3 below it")
 
 
 NAMES = [

@@ -112,7 +112,17 @@ The mirror draws no diode connection, so the block joins the input's drain to G.
 
 `visal.primitives.mim.mim_array(w, l, groups, ring)` draws units of cap_mim_m3_1, each `w` by `l` um, in a grid as near square as the counts allow. `groups` lists the unit count of each group, for example [1, 2, 4] for a binary-weighted array or [5] for one large capacitor. Each group's units are placed in pairs mirrored through the array's centre, so that a group's centroid falls on the centre wherever the counts allow. The pin list's notes give each unit's group and each group's centroid offset. With `ring` on, a ring of dummy units surrounds the grid, and each dummy has both plates on BOT. A ring is only worth its area where a ratio matters, so the timing capacitor is drawn as `mim_w30_l30_g5_d0`.
 
-All bottom plates form one met3 plate. Each top plate is wired in met4 to the channel on its left and up to a track above the grid. The tracks are met3, except for a single group, which uses met4. No met5 is used. A p-tap ring encloses the array.
+All bottom plates form one met3 plate, and a p-tap ring encloses the array. No met5 is used, and each group's pin sits on the top edge in met4. A lone group, such as the timing capacitor, is wired in met4 to a channel on the left of each column and up to a met4 track above the grid.
+
+An array of two groups or more is routed for its ratio:
+
+- Each unit's top plate leaves on a met4 stub at its left edge to a lane of its own in the channel, and the lane runs up past the top of the grid. Each row of the grid has its own lane position in every channel, the top row nearest the plates, so a unit's stub and lane are set by its row alone. Two units mirrored through the centre therefore have stubs and lanes that add up to the same length, and a group made of such pairs, with at most one unit in the centre row without its partner, has wiring in proportion to its unit count.
+- Up to a shield's width past the outer rows, every stub, lane, top plate and contact strip is surrounded by met4 fill on BOT at 0.45 um, over the bottom plate. Every unit therefore sees the same wiring to BOT, and no wire or plate of one group runs beside another group's without BOT metal between them.
+- Above the grid, the lanes run between met4 fill on B to the group tracks. The tracks are met2 under a met3 plane on B, with a met2 shield on B between neighbouring tracks, and each lane drops to its own group's track through a hole in the plane. A group of one unit needs no track.
+- The plane, the met2 shields and the fill above the grid are on B rather than on BOT. A join spans the array for a group of two units as it does for eight, so BOT metal beside the joins would add a capacitance to BOT that does not scale with the unit count.
+- The fill and the plane's holes keep 0.45 um from other metal, not 0.4 um, because Magic's wide-metal checks (m3.3c, m4.5a) flag a space of exactly 0.4 um beside a hole or a notch in wide metal.
+
+The grid is chosen so that no unit outside the centre row lacks its mirror partner of the same group. Where two groups of odd count must share a mirrored pair of slots, the pair lies in the centre row, so that both units get the same lane. For 1, 1, 2, 4 and 8 units this gives a 6 by 3 grid where a 5 by 4 grid would put the two single units in different rows.
 
 | Port | Layer | Function |
 |---|---|---|
@@ -120,7 +130,22 @@ All bottom plates form one met3 plate. Each top plate is wired in met4 to the ch
 | BOT | met3 | common bottom plate |
 | B | met1 | substrate, on the tap ring |
 
-No wire of one group passes over another group's plates, but wires of different groups share the channels. In `mim_w5_l5_g1x2x4_d1` the extracted coupling from T1 to T2 is 3.5 fF, about 6.5% of T1's 54 fF unit. The wiring also adds 4.5, 11.8 and 23.1 fF from T1, T2 and T3 to BOT (8.3, 11.0 and 10.7% of their units), which moves the ratios by about 2.5%. A ratio that must hold to better than that needs larger units or a layout of its own. Magic also adds about 86 fF from each 30 by 30 um top plate to BOT. Both figures are from the extraction in `signoff run signoff/primitives.toml` on 2026-12-21.
+### Ratio and coupling
+
+`benches/mim_ratio.sp` drives one top plate at a time with 1 V at 1 MHz on the extracted netlist, with every other terminal at AC ground, and `python -m visal.mimbench` reads its tables. A group's capacitance C_k is the charge that reaches BOT per volt on T_k. The ratio error is the worst |C_k / (n_k C_u) - 1| over the groups, where n_k is the group's unit count and C_u the sum of the C_k over the sum of the n_k. The coupling is the largest charge into one top plate per volt on another, as a share of C_u. The rows `mim_ratio_error` and `mim_coupling` of `signoff/primitives.toml` hold both to at most 0.5% at tt for every ratioed array with units of 5 by 5 um or larger. `benches/mim_ratio_small.sp` prints the same figures for the arrays with smaller units, and no row reads it.
+
+| Array | C_u (fF) | Ratio error (%) | Coupling (% of C_u) | Area (um2) |
+|---|---|---|---|---|
+| `mim_w5_l5_g1x2x4_d1` | 61.67 | 0.023 | 0.078 | 2,045 |
+| `mim_w10_l10_g2x2_d1` | 224.8 | 0.010 | 0.022 | 3,033 |
+| `mim_w2_l2_g1x1_d0` | 10.85 | 0.088 | 0.068 | 108 |
+| `mim_w4_l3_g2x3_d1` | 31.71 | 0.040 | 0.201 | 1,345 |
+| `mim_w2_l30_g2x2_d1` | 158.3 | 0.007 | 0.032 | 3,719 |
+| `mim_w30_l2_g1x1_d1` | 142.6 | 0.000 | 0.000 | 1,923 |
+| `mim_w2p5_l3_g1x1x1_d1` | 20.07 | 0.000 | 0.034 | 518 |
+| `mim_w3_l3_g1x1x2x4x8_d1` | 24.94 | 0.075 | 0.295 | 2,028 |
+
+The first two rows come from `signoff run signoff/primitives.toml` on 2026-12-22 (SIGNOFF PASS), and the others from `signoff sim signoff/primitives.toml mim_ratio_small --corner tt` on the same layouts. The areas are the sign-off run's area figures. C_u holds the wiring, so a 5 by 5 um unit is 61.7 fF against the 53.0 fF of a lone cap_mim_m3_1 in ngspice at tt. `mim_w30_l2_g1x1_d1` extracts with no capacitance between T1 and T2 at all. Magic also adds about 86 fF from each 30 by 30 um top plate to BOT (extraction in `signoff run signoff/primitives.toml` on 2026-12-21).
 
 ## Poly resistor string
 
@@ -178,7 +203,7 @@ The geometry checker reads a layout and its schematic netlist and reports three 
 |---|---|
 | 0 | No finding |
 | 1 | A missing dummy, an open ring, or a layout that does not hold the schematic's devices (`mismatch`) |
-| 2 | An input that cannot be read: a missing, truncated or garbled file, a label on no conductor, two labels on one net, or a netlist line the checker does not read |
+| 2 | An input that cannot be read: a missing, truncated or garbled file, a label on no conductor, two labels on one net, tap under neither psdm nor nsdm or under both, or a netlist line the checker does not read |
 
 The checker finds the devices of the layout from its layers: a MOS finger at each poly crossing of diffusion, a MiM unit at each capm shape, a res_xhigh_po segment at each poly body under poly.res and urpm, and a pnp_05v5 at each pnp marker. Nets are traced from diffusion and tap through li and met1 to met4, with diffusion split at each channel, poly at each resistor body and via3 at the capacitor plates. A net takes its name from the top cell's labels, and an unlabelled net takes the name of the one internal net of the schematic that it can be. Each drawn device is then matched to an element of the schematic by its model, size and terminal nets.
 
@@ -188,6 +213,7 @@ What the checker expects comes from the schematic:
 - The centroid offset of a group is the largest distance between the centroids of two of its members, in um. The test case `pair` (fingers A A B B at a 1.0 um gate pitch) has its centroids at 2.25 and 4.25 um, so its offset is 2.00 um, and the checker reports 2.000 um.
 - Where the schematic holds dummies for a group, each end of every diffusion row that holds one of its MOS fingers must be a dummy, and every slot on the edge of a MiM, resistor or PNP array (the ends, for an array of one row or column) must hold a dummy. The layout must also hold as many dummies as the schematic.
 - Every matched group must lie inside one closed loop of tap diffusion. Every n-well must lie inside such a loop or hold one around all its devices. Metal never closes a loop, so a ring with its diffusion cut is open even where its li and met1 still run across the gap.
+- A loop is traced through tap of one implant. Tap under psdm is p-tap and tap under nsdm is n-tap, and the two are traced apart because they are different nets across a junction. A p-tap ring whose gap is filled with n-tap is therefore open, and so is an n-tap ring closed with p-tap.
 
 The checker reads one drawn unit an element, so an element with nf, m or mult other than 1 is refused. Devices outside a matched group and outside an n-well (an NMOS device row, a single resistor) need no ring.
 
@@ -198,6 +224,8 @@ These cases are judged wrong, and each stays in the tests as a listed miss:
 | Case | What happens |
 |---|---|
 | `miss_split_group` (tests/cases/geometry) | Two pairs of one model and size on one source and bulk form one group, so when each pair has its own closed ring, no single ring encloses the group and an open ring is reported |
+| `mim_l` (tests/cases/geometry) | The edge of a MiM, resistor or PNP array is taken as the edge of its bounding rectangle. An L-shaped array with a dummy in every slot around each active unit is reported with three missing dummies in the empty corner of that rectangle |
+| `mim_l_inner_dummy_removed` (tests/cases/geometry) | For the same reason, a dummy removed from the inner edge of the L is found only by the dummy count, and the empty slot beside the active unit is not named |
 
 ## Cell names
 
@@ -377,7 +405,7 @@ The inputs are stepped over the whole range because both pairs of the copy ampli
 
 | Configuration | Judges | Verdict in CI |
 |---|---|---|
-| `signoff/primitives.toml` | The device cells and every primitive, each at its smallest accepted size and over a grid of larger ones: DRC, LVS, extraction, a bench on two pairs at the modulator's five corners, and two faults that the geometry checker must catch | `SIGNOFF PASS` |
+| `signoff/primitives.toml` | The device cells and every primitive, each at its smallest accepted size and over a grid of larger ones: DRC, LVS, extraction, a bench on two pairs at the modulator's five corners, the MiM ratio bench at tt, and two faults that the geometry checker must catch | `SIGNOFF PASS` |
 | `signoff/rings.toml` | Guard rings around empty boxes: DRC and extraction only (`--only drc,pex`), because they hold no device | `SIGNOFF PARTIAL` |
 | `signoff/modulator.toml` | The modulator's specification (`signoff/modulator.limits.toml`, a copy of the locked file), with the buffer's and the V-to-I converter's rows judged on their schematics and the project's own rows `buffer_phase_margin`, `buffer_settling`, `copy_error`, `copy_nonlinearity` and `startup` | `SIGNOFF OPEN` |
 
@@ -393,13 +421,13 @@ The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halv
 
 | Folder | Contents |
 |---|---|
-| `visal/` | The library: kit layers and rules (`tech.py`), Magic device generation (`magic.py`), cells and pins (`cell.py`), straps and vias (`route.py`), cells by name (`catalog.py`), sign-off configurations read for their cells (`config.py`), gm/ID sizing (`sizing.py`), schematic netlisting (`schematic.py`), the buffer's quiescent table (`quiescent.py`) and the copy bench's reader (`copybench.py`) |
+| `visal/` | The library: kit layers and rules (`tech.py`), Magic device generation (`magic.py`), cells and pins (`cell.py`), straps and vias (`route.py`), cells by name (`catalog.py`), sign-off configurations read for their cells (`config.py`), gm/ID sizing (`sizing.py`), schematic netlisting (`schematic.py`), the buffer's quiescent table (`quiescent.py`), the copy bench's reader (`copybench.py`) and the MiM ratio bench's reader (`mimbench.py`) |
 | `visal/gmid/` | The gm/ID sweeps (`sweep.py`) and their lookups (`table.py`) |
 | `design/buffer/`, `design/copyamp/`, `design/vtoi/` | Each block's xschem schematic and symbol, its sizing targets and its generated `sizes.toml` |
 | `visal/tcl/` | The Magic script that drives the kit's device generators |
 | `visal/check/` | The geometry checker (`geometry.py`) and its netlist reader (`netlist.py`) |
 | `visal/primitives/` | Device cells and the primitives: pairs (`pair.py`, `centroid.py`, on the rows of `matched.py`), mirror, MiM array, resistor string, PNP array, guard rings (`ring.py`, `guard.py`) and device row |
-| `benches/` | ngspice decks for sign-off (the pairs, the buffer and the V-to-I converter), and `benches/review` for the review cases |
+| `benches/` | ngspice decks for sign-off (the pairs, the MiM arrays, the buffer and the V-to-I converter), and `benches/review` for the review cases |
 | `scripts/` | The runner of the review-case decks |
 | `signoff/` | Sign-off configurations, the locked limits copy and `pending` |
 | `tests/` | pytest suites, with `tests/cases/` for inputs written here and `tests/faults/` for the fault patches |
