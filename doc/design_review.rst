@@ -185,7 +185,7 @@ Findings
        0.19 fF/µm) take 6,580 µm²,
        (area figure of ``signoff run signoff/primitives.toml`` on 2026-12-21).
        The 1:2:4 array of 5 by 5 µm units with its ring
-       (``mim_w5_l5_g1x2x4_d1``) takes 2,045 µm² with the shielded lanes that
+       (``mim_w5_l5_g1x2x4_d1``) takes 2,205 µm² with the shielded lanes that
        hold its ratio (area figure of the same run on 2026-12-22).
 
 Second review

@@ -192,3 +192,24 @@ def test_a_lone_group_keeps_the_squarest_grid():
 def test_ratioed_arrays_are_routed_in_shielded_lanes_and_a_lone_group_is_joined(drawn):
     assert drawn["mim_w5_l5_g1x2x4_d1"].pins["notes"]["routing"] == "shielded"
     assert drawn["mim_w2_l2_g1_d0"].pins["notes"]["routing"] == "joined"
+
+
+# Ratioed arrays outside the sign-off list: odd counts, no ring, many groups, long and wide units
+MORE = ["mim_w2_l2_g1x3_d0", "mim_w7_l2_g3x3_d0", "mim_w2_l2_g1x1x2x4x8x16_d1", "mim_w6_l4_g4x4_d0", "mim_w2_l5_g2x2x2_d0"]
+
+
+@pytest.mark.parametrize("name", MORE)
+def test_more_ratioed_arrays_reach_each_unit_from_its_pin(build, name):
+    print(f"drawing {name}", flush=True)
+    cell = catalog.build(name)
+    paths = cell.write()
+    layout, top = read(paths["gds"])
+    drawn = SimpleNamespace(layout=layout, top=top, pins=json.loads(paths["pins"].read_text()))
+    capm = region(layout, top, "capm")
+    units = drawn.pins["notes"]["units"]
+    bottom = net_of(drawn, [pin for pin in drawn.pins["pins"] if pin["name"] == "BOT"][0])["met4"]
+    for pin in drawn.pins["pins"]:
+        if pin["name"].startswith("T"):
+            net = net_of(drawn, pin)
+            assert capm.interacting(net["met4"]).count() == sum(1 for unit in units if unit["group"] == pin["name"])
+            assert (net["met4"] & bottom).is_empty(), f"{pin['name']} is shorted to BOT"

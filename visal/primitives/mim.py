@@ -24,15 +24,19 @@ TRACK = VIA3 + 2 * RULES["met3_via3_enclosure_end"]
 PAD = math.ceil(RULES["met4_area"] / WIRE / RULES["grid"]) * RULES["grid"]
 ROW_GAP = RULES["capm_space"]
 
-# Shielded lanes: a lane, then BOT or B metal as wide as the plane needs between two islands' holes
+# Shielded lanes: a lane, then BOT or B metal, as wide as the plane between two islands' holes must be
+# where the holes sit at neighbouring track heights (m3.3cd)
 VIA2_HALF = RULES["via2"] // 2
 ISLAND_WIDTH = VIA3 + 2 * RULES["met3_via3_enclosure_end"]
 # Magic's wide-metal checks (m3.3c, m4.5a) flag a space of exactly 0.4 um beside a hole or notch in
 # wide metal, so fill and holes keep 50 nm more.
 HOLE_MARGIN = RULES["met3_space_wide"] + 50
 FILL_SPACE = RULES["met4_space_wide"] + 50
+
+# Fill keeps less off the top plates, so that the shield between two rows of plates holds a via3
+PLATE_SPACE = RULES["met4_space_wide"] + 20
 ISLAND_HOLE = ISLAND_WIDTH + 2 * HOLE_MARGIN
-LANE_PITCH = ISLAND_HOLE + RULES["met3_width"]
+LANE_PITCH = ISLAND_HOLE + RULES["met3_space_wide"]
 SHIELD = LANE_PITCH - WIRE - 2 * FILL_SPACE
 
 # Drops and met2 tracks: via2 at the track, via3 above it on one island of the met3 area rule
@@ -40,7 +44,10 @@ VIA3_RISE = VIA2_HALF + RULES["met3_via2_enclosure"] + VIA3 // 2
 ISLAND_HEIGHT = max(math.ceil(RULES["met3_area"] / ISLAND_WIDTH / RULES["grid"]) * RULES["grid"],
                     VIA3_RISE + VIA3 // 2 + RULES["met3_via3_enclosure_end"] + VIA2_HALF + RULES["met3_via2_enclosure"])
 TRACK_WIDTH = RULES["via2"] + 2 * RULES["met2_via2_enclosure"]
-LEVEL_PITCH = 2 * (TRACK_WIDTH + RULES["met2_space"])
+# The next track up clears the top of a drop's hole in the plane by two met2 spaces, so that no track lies
+# open under another group's island
+HOLE_TOP = ISLAND_HEIGHT - VIA2_HALF - RULES["met3_via2_enclosure"] + HOLE_MARGIN
+LEVEL_PITCH = math.ceil((HOLE_TOP + TRACK_WIDTH // 2 + 2 * RULES["met2_space"]) / (2 * RULES["grid"])) * 2 * RULES["grid"]
 TRACK_MARGIN = ISLAND_HEIGHT + HOLE_MARGIN + RULES["met3_width"]
 SHIELD_END = 1000
 VIA2_END = VIA2_HALF + RULES["met2_via2_enclosure_end"]
@@ -345,12 +352,11 @@ def _joined(cell, unit, owner, columns, rows, count):
 def _shielded(cell, unit, owner, columns, rows, count):
     """Each unit's own stub and lane in shielded channels, joined on met2 tracks under a met3 shield.
 
-    Every slot row has a lane position in each channel, the top row nearest the plates, so a unit and
-    its partner mirrored through the centre have stubs and lanes that add up to the same length. Up to
-    a shield's width past the outer rows, every lane, stub and unit is boxed in BOT fill at one spacing,
-    over the bottom plate. Above that the lanes run between fill on B to the group tracks, which lie on
-    met2 under a met3 plane on B, so the joins add no capacitance to BOT and no track sees another
-    group's.
+    Every slot row has a lane position in each channel, the top row nearest the plates, and every lane
+    runs to the top edge, so a unit and its partner mirrored through the centre have stubs and lanes
+    that add up to the same length. Every lane, stub and unit is boxed in BOT fill at one spacing. Each
+    lane drops once, at its group's level, to a met2 track under a met3 plane on B, so the joins add no
+    capacitance to BOT and no track sees another group's.
     Returns the slot corner function, the pin box of each group, the bottom plate and the ring's met1.
     """
     space = FILL_SPACE
@@ -383,24 +389,26 @@ def _shielded(cell, unit, owner, columns, rows, count):
         at = corner(c, r)
         return box.moved(at.x - unit.capm.left, at.y - unit.capm.bottom)
 
-    # Bottom plate under the whole grid and its channels
-    plate = db.Box(0, unit.met3.bottom - unit.capm.bottom, right,
+    # Bottom plate under the whole grid and its channels, reaching under the via3 of the leftmost shield
+    plate = db.Box(-RULES["met3_via3_enclosure_end"], unit.met3.bottom - unit.capm.bottom, right,
                    (rows - 1) * row_pitch + unit.met3.top - unit.capm.bottom)
     cell.add("met3", plate)
     ties = _tie_dummies(cell, unit, owner, moved)
     capm_top = (rows - 1) * row_pitch + unit.capm.height()
 
-    # Heights: a gap off the capacitors, the plane on B, one met2 track for each group of several units
+    # Heights: a gap off the capacitors, then the plane on B with a level for each group, where each of its
+    # lanes drops; a group of several units has a met2 track there
     counts = {}
     for key in active.values():
         counts[key] = counts.get(key, 0) + 1
     joined = [key for key in range(count) if counts.get(key, 0) > 1]
     plane_bottom = capm_top + RULES["capm_met3_space"]
-    level = {key: plane_bottom + TRACK_MARGIN + k * LEVEL_PITCH for k, key in enumerate(joined)}
-    plane_top = plane_bottom + 2 * TRACK_MARGIN + max(len(joined) - 1, 0) * LEVEL_PITCH
+    level = {key: plane_bottom + TRACK_MARGIN + key * LEVEL_PITCH for key in range(count)}
+    plane_top = plane_bottom + 2 * TRACK_MARGIN + (count - 1) * LEVEL_PITCH
     ceiling = plane_top + PAD
 
-    # Stubs and lanes, the rightmost lane of each group on to its pin
+    # Stubs, and lanes up to the top edge, each dropping once at its group's level; the rightmost lane of
+    # each group carries its pin
     lanes = {key: [] for key in range(count)}
     keepout = db.Region()
     for (c, r), key in sorted(active.items()):
@@ -408,63 +416,55 @@ def _shielded(cell, unit, owner, columns, rows, count):
         x = top.left - 2 * space - SHIELD - WIRE // 2 - (high - r) * LANE_PITCH
         y = top.center().y
         stub = db.Box(x - WIRE // 2, y - WIRE // 2, top.left + WIRE, y + WIRE // 2)
-        cell.add("met4", stub)
-        keepout.insert(stub.enlarged(space, space))
-        lanes[key].append((x, y))
+        lane = db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, ceiling)
+        for box in (stub, lane):
+            cell.add("met4", box)
+            keepout.insert(box.enlarged(space, space))
+        _drop(cell, x, level[key], key in joined)
+        lanes[key].append(x)
     pins = []
     for key in range(count):
-        riser = max(x for x, y in lanes[key])
-        for x, y in lanes[key]:
-            end = ceiling if x == riser else level[key] + VIA3_RISE + VIA3 // 2 + RULES["met4_via3_enclosure"]
-            lane = db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, end)
-            cell.add("met4", lane)
-            keepout.insert(lane.enlarged(space, space))
-            if key in level:
-                _drop(cell, x, level[key])
-        if key in level:
-            xs = [x for x, y in lanes[key]]
+        riser = max(lanes[key])
+        if key in joined:
             half = ISLAND_WIDTH // 2
-            cell.add("met2", db.Box(min(xs) - half, level[key] - TRACK_WIDTH // 2, max(xs) + half,
+            cell.add("met2", db.Box(min(lanes[key]) - half, level[key] - TRACK_WIDTH // 2, riser + half,
                                     level[key] + TRACK_WIDTH // 2))
         pins.append(db.Box(riser - WIRE // 2, ceiling - PAD, riser + WIRE // 2, ceiling))
 
-    # Fill on BOT clear of every unit's met4, stub, lane and dummy tie, over the bottom plate
+    # Fill on BOT clear of every unit's met4, stub, lane and dummy tie, from a shield's width below the
+    # bottom row to the top edge. No fill goes between a plate and its contact strip: a finger there,
+    # where it joins the wide fill, trips Magic's m4.5a.
     keepout += ties.sized(space)
     for (c, r), key in owner.items():
         if key is not None:
-            keepout.insert(moved(unit.plate, c, r).enlarged(space, space))
-            keepout.insert(moved(unit.strip, c, r).enlarged(space, space))
-    # Reach a shield's width past the outer plates, so that the outer rows see fill as the inner ones do
-    reach = space + SHIELD
-    fill_bottom = moved(unit.plate, 0, 0).bottom - reach
-    fill_top = moved(unit.plate, 0, rows - 1).top + reach
-    bottom_fill = _fill(db.Region(db.Box(0, fill_bottom, right, fill_top)) - keepout)
-    _insert(cell, "met4", bottom_fill)
+            top, strip = moved(unit.plate, c, r), moved(unit.strip, c, r)
+            keepout.insert(top.enlarged(PLATE_SPACE, PLATE_SPACE))
+            keepout.insert(strip.enlarged(space, space))
+            keepout.insert(db.Box(top.right, strip.bottom - space, strip.left, strip.top + space))
+    fill_bottom = moved(unit.plate, 0, 0).bottom - space - SHIELD
+    fill = _fill(db.Region(db.Box(0, fill_bottom, right, ceiling)) - keepout)
+    _insert(cell, "met4", fill)
     capm = db.Region([moved(unit.capm, c, r) for (c, r), key in owner.items() if key is not None])
-    _vias(cell, bottom_fill, db.Region(plate) - capm.sized(RULES["capm_via3_space"]))
+    _vias(cell, fill, db.Region(plate) - capm.sized(RULES["capm_via3_space"]))
 
-    # Shields between the tracks on met2, the ring and the plane on B above the gap
+    # Shields between the levels on met2, the ring and the plane on B above the gap
     margin = SHIELD_END
-    for upper, lower in zip(joined[1:], joined[:-1]):
-        middle = (level[upper] + level[lower]) // 2
+    for key in range(count - 1):
+        middle = (level[key] + level[key + 1]) // 2
         shield = db.Box(-margin, middle - TRACK_WIDTH // 2, right + margin, middle + TRACK_WIDTH // 2)
         cell.add("met2", shield)
         for x in (shield.left + VIA2_END, shield.right - VIA2_END):
             _square(cell, "via2", x, middle, RULES["via2"])
     metal = tap_ring(cell, cell.top.bbox().enlarged(RING_MARGIN, RING_MARGIN), "p")
     plane = db.Region(db.Box(metal.left, plane_bottom, metal.right, plane_top))
-    for key in joined:
-        for x, y in lanes[key]:
+    for key in range(count):
+        for x in lanes[key]:
             plane -= db.Region(_island(x, level[key]).enlarged(HOLE_MARGIN, HOLE_MARGIN))
     _insert(cell, "met3", plane)
-    # Tie the plane to the ring below the first track, clear of the met2 shields
+
+    # Tie the plane to the ring below the first level, clear of the met2 shields
     for x, inward in ((metal.left, 1), (metal.right - MET1_WIDTH, -1)):
         _ring_tie(cell, x + MET1_WIDTH // 2, plane_bottom + TRACK_MARGIN // 3, inward)
-
-    # Fill on B between the lanes above the gap, tied to the plane
-    top_fill = _fill(db.Region(db.Box(0, fill_top + space, right, ceiling)) - keepout)
-    _insert(cell, "met4", top_fill)
-    _vias(cell, top_fill, plane)
     return corner, pins, plate, metal
 
 
@@ -474,10 +474,12 @@ def _island(x, height):
     return db.Box(x - ISLAND_WIDTH // 2, bottom, x + ISLAND_WIDTH // 2, bottom + ISLAND_HEIGHT)
 
 
-def _drop(cell, x, height):
-    """A lane's drop through the plane: via3 onto a met3 island, via2 down to the track at height."""
+def _drop(cell, x, height, track):
+    """A lane's drop through the plane: via3 onto a met3 island, and via2 down to the track at height if
+    there is one. A lone unit's lane gets the island too, so that every lane looks alike."""
     cell.add("met3", _island(x, height))
-    _square(cell, "via2", x, height, RULES["via2"])
+    if track:
+        _square(cell, "via2", x, height, RULES["via2"])
     _square(cell, "via3", x, height + VIA3_RISE, VIA3)
 
 

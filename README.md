@@ -116,11 +116,11 @@ All bottom plates form one met3 plate, and a p-tap ring encloses the array. No m
 
 An array of two groups or more is routed for its ratio:
 
-- Each unit's top plate leaves on a met4 stub at its left edge to a lane of its own in the channel, and the lane runs up past the top of the grid. Each row of the grid has its own lane position in every channel, the top row nearest the plates, so a unit's stub and lane are set by its row alone. Two units mirrored through the centre therefore have stubs and lanes that add up to the same length, and a group made of such pairs, with at most one unit in the centre row without its partner, has wiring in proportion to its unit count.
-- Up to a shield's width past the outer rows, every stub, lane, top plate and contact strip is surrounded by met4 fill on BOT at 0.45 um, over the bottom plate. Every unit therefore sees the same wiring to BOT, and no wire or plate of one group runs beside another group's without BOT metal between them.
-- Above the grid, the lanes run between met4 fill on B to the group tracks. The tracks are met2 under a met3 plane on B, with a met2 shield on B between neighbouring tracks, and each lane drops to its own group's track through a hole in the plane. A group of one unit needs no track.
-- The plane, the met2 shields and the fill above the grid are on B rather than on BOT. A join spans the array for a group of two units as it does for eight, so BOT metal beside the joins would add a capacitance to BOT that does not scale with the unit count.
-- The fill and the plane's holes keep 0.45 um from other metal, not 0.4 um, because Magic's wide-metal checks (m3.3c, m4.5a) flag a space of exactly 0.4 um beside a hole or a notch in wide metal.
+- Each unit's top plate leaves on a met4 stub at its left edge to a lane of its own in the channel, and every lane runs up to the top edge. Each row of the grid has its own lane position in every channel, the top row nearest the plates, so a unit's stub and lane are set by its row alone. Two units mirrored through the centre therefore have stubs and lanes that add up to the same length, and a group made of such pairs, with at most one unit in the centre row without its partner, has wiring in proportion to its unit count.
+- Every stub, lane, top plate and contact strip is surrounded by met4 fill on BOT at 0.45 um (0.42 um beside the top plates, so that the fill between two rows of plates is wide enough for a via3), from a shield's width below the bottom row to the top edge. The fill is tied by via3 to the bottom plate. Every unit therefore sees the same wiring to BOT, and no wire or plate of one group runs beside another group's without BOT metal between them.
+- Above the grid, each lane drops once, at its group's level, through a hole in a met3 plane on B onto an island and down to the group's met2 track under the plane. A met2 shield on B lies between neighbouring levels. A group of one unit has a level and an island but no track, so that its lane looks like every other.
+- The plane and the met2 shields are on B rather than on BOT. A track spans the array for a group of two units as it does for eight, so BOT metal along the tracks would add a capacitance to BOT that does not scale with the unit count.
+- The fill and the plane's holes keep 0.45 um from other metal, not 0.4 um, because Magic's wide-metal checks (m3.3c, m4.5a) flag a space of exactly 0.4 um beside a hole or a notch in wide metal. No fill goes between a top plate and its own contact strip, where a finger of fill joined to the wide fill trips m4.5a.
 
 The grid is chosen so that no unit outside the centre row lacks its mirror partner of the same group. Where two groups of odd count must share a mirrored pair of slots, the pair lies in the centre row, so that both units get the same lane. For 1, 1, 2, 4 and 8 units this gives a 6 by 3 grid where a 5 by 4 grid would put the two single units in different rows.
 
@@ -136,16 +136,17 @@ The grid is chosen so that no unit outside the centre row lacks its mirror partn
 
 | Array | C_u (fF) | Ratio error (%) | Coupling (% of C_u) | Area (um2) |
 |---|---|---|---|---|
-| `mim_w5_l5_g1x2x4_d1` | 61.67 | 0.023 | 0.078 | 2,045 |
-| `mim_w10_l10_g2x2_d1` | 224.8 | 0.010 | 0.022 | 3,033 |
-| `mim_w2_l2_g1x1_d0` | 10.85 | 0.088 | 0.068 | 108 |
-| `mim_w4_l3_g2x3_d1` | 31.71 | 0.040 | 0.201 | 1,345 |
-| `mim_w2_l30_g2x2_d1` | 158.3 | 0.007 | 0.032 | 3,719 |
-| `mim_w30_l2_g1x1_d1` | 142.6 | 0.000 | 0.000 | 1,923 |
-| `mim_w2p5_l3_g1x1x1_d1` | 20.07 | 0.000 | 0.034 | 518 |
-| `mim_w3_l3_g1x1x2x4x8_d1` | 24.94 | 0.075 | 0.295 | 2,028 |
+| `mim_w5_l5_g1x2x4_d1` | 62.94 | 0.043 | 0.004 | 2,205 |
+| `mim_w5_l5_g1x1x2x4x8_d1` | 63.43 | 0.039 | 0.007 | 3,815 |
+| `mim_w10_l10_g2x2_d1` | 225.7 | 0.011 | 0.001 | 3,105 |
+| `mim_w2_l2_g1x1_d0` | 11.90 | 0.108 | 0 | 150 |
+| `mim_w4_l3_g2x3_d1` | 32.77 | 0.091 | 0.011 | 1,412 |
+| `mim_w2_l30_g2x2_d1` | 158.8 | 0.008 | 0.002 | 3,828 |
+| `mim_w30_l2_g1x1_d1` | 143.7 | 0 | 0 | 2,155 |
+| `mim_w2p5_l3_g1x1x1_d1` | 21.33 | 0 | 0 | 652 |
+| `mim_w3_l3_g1x1x2x4x8_d1` | 26.74 | 0.086 | 0.018 | 2,385 |
 
-The first two rows come from `signoff run signoff/primitives.toml` on 2026-12-22 (SIGNOFF PASS), and the others from `signoff sim signoff/primitives.toml mim_ratio_small --corner tt` on the same layouts. The areas are the sign-off run's area figures. C_u holds the wiring, so a 5 by 5 um unit is 61.7 fF against the 53.0 fF of a lone cap_mim_m3_1 in ngspice at tt. `mim_w30_l2_g1x1_d1` extracts with no capacitance between T1 and T2 at all. Magic also adds about 86 fF from each 30 by 30 um top plate to BOT (extraction in `signoff run signoff/primitives.toml` on 2026-12-21).
+The first three rows come from `signoff run signoff/primitives.toml` on 2026-12-22 (SIGNOFF PASS), and the others from `signoff sim signoff/primitives.toml mim_ratio_small --corner tt` on the same layouts. The areas are the sign-off run's area figures. A coupling of 0 means that Magic extracts no capacitance at all between two groups. C_u holds the wiring: the extracted netlist of `mim_w5_l5_g1x2x4_d1` in that run holds 9.91, 19.73 and 39.61 fF from T1, T2 and T3 to BOT, 9.9 fF a unit, so C_u is 62.9 fF, of which 53.0 fF is the unit itself (C1 less the 9.91 fF). Magic also adds about 86 fF from each 30 by 30 um top plate to BOT (extraction in `signoff run signoff/primitives.toml` on 2026-12-21).
 
 ## Poly resistor string
 
