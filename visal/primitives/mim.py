@@ -24,10 +24,10 @@ TRACK = VIA3 + 2 * RULES["met3_via3_enclosure_end"]
 PAD = math.ceil(RULES["met4_area"] / WIRE / RULES["grid"]) * RULES["grid"]
 ROW_GAP = RULES["capm_space"]
 
-# Shielded lanes: a lane, then BOT or B metal, as wide as the plane between two islands' holes must be
-# where the holes sit at neighbouring track heights (m3.3cd)
+# Islands of the drops through the plane
 VIA2_HALF = RULES["via2"] // 2
 ISLAND_WIDTH = VIA3 + 2 * RULES["met3_via3_enclosure_end"]
+
 # Magic's wide-metal checks (m3.3c, m4.5a) flag a space of exactly 0.4 um beside a hole or notch in
 # wide metal, so fill and holes keep 50 nm more.
 HOLE_MARGIN = RULES["met3_space_wide"] + 50
@@ -35,6 +35,9 @@ FILL_SPACE = RULES["met4_space_wide"] + 50
 
 # Fill keeps less off the top plates, so that the shield between two rows of plates holds a via3
 PLATE_SPACE = RULES["met4_space_wide"] + 20
+
+# Shielded lanes: a lane, then BOT fill, at the pitch that leaves the plane between two holes at
+# neighbouring levels as wide as m3.3cd asks
 ISLAND_HOLE = ISLAND_WIDTH + 2 * HOLE_MARGIN
 LANE_PITCH = ISLAND_HOLE + RULES["met3_space_wide"]
 SHIELD = LANE_PITCH - WIRE - 2 * FILL_SPACE
