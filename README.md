@@ -117,7 +117,7 @@ All bottom plates form one met3 plate, and a p-tap ring encloses the array. No m
 An array of two groups or more is routed for its ratio:
 
 - Each unit's top plate leaves on a met4 stub at its left edge to a lane of its own in the channel, and every lane runs up to the top edge. Each row of the grid has its own lane position in every channel, the top row nearest the plates, so a unit's stub and lane are set by its row alone. Two units mirrored through the centre therefore have stubs and lanes that add up to the same length, and a group made of such pairs, with at most one unit in the centre row without its partner, has wiring in proportion to its unit count.
-- Every stub, lane, top plate and contact strip is surrounded by met4 fill on BOT at 0.45 um (0.42 um beside the top plates, so that the fill between two rows of plates is wide enough for a via3), from a shield's width below the bottom row to the top edge. The fill is tied by via3 to the bottom plate. Every unit therefore sees the same wiring to BOT, and no wire or plate of one group runs beside another group's without BOT metal between them.
+- Every stub, lane, top plate and contact strip is surrounded by met4 fill on BOT at 0.45 um (0.42 um beside the top plates, so that the fill between two rows of plates is wide enough for a via3), from a shield's width below the bottom row to the top edge. The fill is tied by via3 to the bottom plate. Every unit of a group therefore sees the same wiring to BOT, and no wire or plate of one group runs beside another group's without BOT metal between them. A dummy has no stub or lane of its own: its top plate is tied across to its own contact strip, and it sits in the same fill as the other units.
 - Above the grid, each lane drops once, at its group's level, through a hole in a met3 plane on B onto an island and down to the group's met2 track under the plane. A met2 shield on B lies between neighbouring levels. A group of one unit has a level and an island but no track, so that its lane looks like every other.
 - The plane and the met2 shields are on B rather than on BOT. A track spans the array for a group of two units as it does for eight, so BOT metal along the tracks would add a capacitance to BOT that does not scale with the unit count.
 - The fill and the plane's holes keep 0.45 um from other metal, not 0.4 um, because Magic's wide-metal checks (m3.3c, m4.5a) flag a space of exactly 0.4 um beside a hole or a notch in wide metal. No fill goes between a top plate and its own contact strip, where a finger of fill joined to the wide fill trips m4.5a.
