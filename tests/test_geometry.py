@@ -230,6 +230,43 @@ def test_miss_two_groups_of_one_size_on_a_shared_source_in_separate_rings(case):
     assert report.passed, report.lines()
 
 
+# MiM units that are not square
+
+@pytest.mark.parametrize("name, shown", [("mim_oblong", "w=7 l=4"), ("mim_oblong_swapped", "w=4 l=7"),
+                                         ("mim_oblong_mixed", "w=7 l=4 or w=4 l=7")])
+def test_a_mim_unit_is_printed_with_w_and_l_in_the_netlists_order(case, name, shown):
+    # Units of 7 um along x and 4 um along y match the schematic whichever side it calls w, and the group is
+    # printed as the schematic writes it. Their centres lie at 3.5 and 11.5 um, 8 um apart.
+    report = case(name)
+    assert report.passed, report.lines()
+    [group] = report.groups
+    assert group.label == f"cap_mim_m3_1 {shown} bottom BOT"
+    assert group.offset_um == pytest.approx(8.0, abs=1e-3)
+    assert f"  group cap_mim_m3_1 {shown} bottom BOT: units T1 1, T2 1; dummies none in the schematic" in report.lines()
+
+
+def test_a_mim_unit_missing_from_the_schematic_is_printed_with_its_sides_along_x_and_y(tmp_path):
+    # A unit found only in the layout is printed with its side along x first, the side Magic's generator draws as w
+    gds, spice = build("mim_oblong_swapped", tmp_path)
+    short = tmp_path / "mim_oblong_short.spice"
+    short.write_text("".join(line for line in spice.read_text().splitlines(True) if not line.startswith("XC2")))
+    report = geometry.check(gds, short)
+    assert categories(report) == [MISMATCH], report.lines()
+    assert any("(11.500, 2.000) (cap_mim_m3_1 7 4 T2 BOT)" in message for _, message in report.findings), report.lines()
+
+
+def test_a_mim_unit_missing_from_the_layout_is_printed_as_the_schematic_writes_it(tmp_path):
+    gds, spice = build("mim_oblong_swapped", tmp_path)
+    longer = tmp_path / "mim_oblong_long.spice"
+    longer.write_text(spice.read_text().replace("XC2 T2 BOT sky130_fd_pr__cap_mim_m3_1 w=4 l=7\n",
+                                                "XC2 T2 BOT sky130_fd_pr__cap_mim_m3_1 w=4 l=7\n"
+                                                "XC3 T2 BOT sky130_fd_pr__cap_mim_m3_1 w=4 l=7\n"))
+    report = geometry.check(gds, longer)
+    assert categories(report) == [MISMATCH], report.lines()
+    assert any("the schematic holds 2 units like XC2 (cap_mim_m3_1 4 7 T2 BOT), the layout 1" in message
+               for _, message in report.findings), report.lines()
+
+
 # Layout against schematic
 
 def test_a_unit_missing_from_the_schematic_is_a_mismatch(case, tmp_path):

@@ -1,15 +1,20 @@
 """MiM unit-capacitor array"""
 
+import itertools
 import json
+import re
+import tomllib
+from pathlib import Path
 from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
-from gds import boxes, read, region, subckt_ports
+from gds import Nets, boxes, read, region, subckt_ports
 from visal import catalog
 from visal.magic import parse_spice
-from visal.primitives.mim import assign, grid_size, mim_array
+from visal.primitives import mim
+from visal.primitives.mim import assign, grid_size, mim_array, unpaired
 from visal.tech import DrawError
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -20,6 +25,7 @@ CELLS = [
     ("mim_w2_l2_g1x1_d0", ["T1", "T2", "BOT", "B"]),
     ("mim_w5_l5_g1x2x4_d1", ["T1", "T2", "T3", "BOT", "B"]),
     ("mim_w4_l3_g2x3_d1", ["T1", "T2", "BOT", "B"]),
+    ("mim_w5_l5_g1x1x1x1_d1", ["T1", "T2", "T3", "T4", "BOT", "B"]),
 ]
 
 # One step past each limit: w, l, groups and ring, with the word the refusal must name
@@ -167,7 +173,9 @@ def test_centroid_offsets_of_two_single_units_are_half_their_pitch(drawn):
 
 
 # Group lists with several odd counts, each in two orders
-ODD_SHARING = [[1, 1, 2, 4, 8], [8, 4, 2, 1, 1], [3, 3], [1, 3], [3, 1], [1, 1, 1], [1, 1, 2, 4, 8, 16], [16, 8, 4, 2, 1, 1]]
+ODD_SHARING = [[1, 1, 2, 4, 8], [8, 4, 2, 1, 1], [3, 3], [1, 3], [3, 1], [1, 1, 1], [1, 1, 2, 4, 8, 16], [16, 8, 4, 2, 1, 1],
+               [1, 1, 1, 1], [1, 1, 1, 1, 1], [1, 1, 1, 1, 3], [3, 1, 1, 1, 1], [1, 1, 1, 3, 3], [3, 3, 1, 1, 1],
+               [1, 3, 3, 3], [3, 3, 3, 1]]
 
 
 @pytest.mark.parametrize("groups", ODD_SHARING, ids=["x".join(map(str, groups)) for groups in ODD_SHARING])
@@ -213,3 +221,115 @@ def test_more_ratioed_arrays_reach_each_unit_from_its_pin(build, name):
             net = net_of(drawn, pin)
             assert capm.interacting(net["met4"]).count() == sum(1 for unit in units if unit["group"] == pin["name"])
             assert (net["met4"] & bottom).is_empty(), f"{pin['name']} is shorted to BOT"
+
+
+# Pairing of every unit off the centre row, read from the drawn layout
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def slot_owners(layout, top):
+    """{(column, row): net of the unit's top plate}, the slots counted from the capm centres of the layout."""
+    nets = Nets(layout, top)
+    plates = boxes(region(layout, top, "capm"))
+    xs = sorted({box.center().x for box in plates})
+    ys = sorted({box.center().y for box in plates})
+    return {(xs.index(box.center().x), ys.index(box.center().y)): nets.name("capm", box.center()) for box in plates}
+
+
+def unpaired_in_layout(owners):
+    """Units of a group off the centre row whose slot mirrored through the array's centre holds another net."""
+    columns = max(c for c, r in owners) + 1
+    rows = max(r for c, r in owners) + 1
+    return sorted((slot, net) for slot, net in owners.items() if net.startswith("T") and 2 * slot[1] != rows - 1
+                  and owners.get((columns - 1 - slot[0], rows - 1 - slot[1])) != net)
+
+
+def met4_per_unit(drawn, owners):
+    """Area of each group's met4 net, in um2, over its unit count."""
+    per_unit = {}
+    for pin in drawn.pins["pins"]:
+        if pin["name"].startswith("T"):
+            count = sum(1 for net in owners.values() if net == pin["name"])
+            per_unit[pin["name"]] = net_of(drawn, pin)["met4"].area() / count / 1e6
+    return per_unit
+
+
+def test_four_single_units_lie_in_one_row_inside_the_ring(drawn):
+    # 4 groups of 1 unit pair only where every unit lies in the centre row: a 4 by 1 grid, 6 by 3 with the ring.
+    # Each unit's lane and stub are then set by the one row, so every group has the same met4.
+    cell = drawn["mim_w5_l5_g1x1x1x1_d1"]
+    owners = slot_owners(cell.layout, cell.top)
+    print(f"slots read from the layout: {sorted(owners.items())}")
+    assert sorted(owners) == [(c, r) for c in range(6) for r in range(3)]
+    assert sorted(net for net in owners.values() if net.startswith("T")) == ["T1", "T2", "T3", "T4"]
+    assert {slot[1] for slot, net in owners.items() if net.startswith("T")} == {1}
+    assert {net for slot, net in owners.items() if not net.startswith("T")} == {"BOT"}
+    assert unpaired_in_layout(owners) == []
+    per_unit = met4_per_unit(cell, owners)
+    print(f"met4 per unit (um2): {per_unit}")
+    assert max(per_unit.values()) - min(per_unit.values()) < 1e-6
+
+
+def test_four_single_units_on_the_old_three_by_three_grid_are_caught(monkeypatch, tmp_path):
+    # The grid chosen before the pairing search widened: one group alone off the centre row. Reading the layout
+    # must find it, and its met4 must differ from the other groups'.
+    monkeypatch.setattr(mim, "grid_size", lambda groups: (3, 3))
+    cell = mim_array(5, 5, [1, 1, 1, 1], ring=True)
+    paths = cell.write(tmp_path)
+    layout, top = read(paths["gds"])
+    drawn = SimpleNamespace(layout=layout, top=top, pins=json.loads(paths["pins"].read_text()))
+    owners = slot_owners(layout, top)
+    lone = unpaired_in_layout(owners)
+    print(f"unpaired on the planted grid: {lone}")
+    assert len(lone) == 1
+    per_unit = met4_per_unit(drawn, owners)
+    print(f"met4 per unit (um2): {per_unit}")
+    assert max(per_unit, key=per_unit.get) == lone[0][1]
+    assert max(per_unit.values()) - min(per_unit.values()) > 1.0
+
+
+def test_every_list_of_up_to_six_groups_of_one_to_four_units_is_paired():
+    # Each list's grid must hold every unit of every group, with no unit off the centre row unpaired
+    for length in range(2, 7):
+        lists = list(itertools.product(range(1, 5), repeat=length))
+        print(f"{len(lists)} lists of {length} groups", flush=True)
+        for groups in lists:
+            columns, rows = grid_size(list(groups))
+            owner = assign(list(groups), columns, rows)
+            assert unpaired(owner, columns, rows) == [], f"{groups} on {columns} by {rows}"
+            assert sorted(key for key in owner.values() if key is not None) == sorted(
+                index for index, count in enumerate(groups) for _ in range(count)), groups
+
+
+# Grid of each group list drawn by signoff/primitives.toml, without the ring: the grids chosen before the pairing
+# search was widened, and a single row for four groups of one unit
+SIGNOFF_GRIDS = {(1,): (1, 1), (5,): (3, 2), (1, 1): (2, 1), (1, 1, 1): (3, 1), (2, 2): (2, 2), (2, 3): (3, 3),
+                 (1, 2, 4): (3, 3), (1, 1, 2, 4, 8): (6, 3), (1, 1, 1, 1): (4, 1)}
+
+
+def test_signoff_arrays_keep_their_grids():
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    lists = {tuple(int(count) for count in match[1].split("x"))
+             for name in config["library"]["cells"] if (match := re.fullmatch(r"mim_w\w+_l\w+_g([\dx]+)_d\d", name))}
+    print(f"group lists of the sign-off arrays: {sorted(lists)}")
+    assert lists == set(SIGNOFF_GRIDS)
+    for groups, size in SIGNOFF_GRIDS.items():
+        assert grid_size(list(groups)) == size, groups
+
+
+@pytest.mark.parametrize("groups, size", [([1, 1, 1, 1, 3], (5, 3)), ([3, 1, 1, 1, 1], (5, 3)),
+                                          ([1, 1, 1, 1, 1], (5, 1))])
+def test_longer_grids_are_searched_squarest_first(groups, size):
+    # Five odd groups need five slots in the centre row; with a group of 3, whose other two units pair off it,
+    # a 5 by 3 grid is squarer than a row of 7. Five single units fill a row of 5.
+    assert grid_size(groups) == size
+
+
+def test_a_list_that_no_grid_pairs_is_refused_by_name(refused, monkeypatch):
+    # No list of whole counts is unpaired on a single row, so a dealer that leaves one unit in the top left corner
+    # and nothing else is planted to reach the refusal
+    monkeypatch.setattr(mim, "assign", lambda groups, columns, rows: {(0, rows - 1): 0})
+    refused(lambda: mim_array(5, 5, [1, 1, 1, 1], ring=True), "groups")
+    with pytest.raises(DrawError, match=re.escape("groups = [1, 1, 1, 1]")):
+        grid_size([1, 1, 1, 1])

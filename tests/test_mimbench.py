@@ -18,6 +18,7 @@ HEADER = ".option seed=1\n.temp 27\n.param vdd=1.8\n"
 
 W5 = "mim_w5_l5_g1x2x4_d1"
 ODD = "mim_w5_l5_g1x1x2x4x8_d1"
+QUAD = "mim_w5_l5_g1x1x1x1_d1"
 W10 = "mim_w10_l10_g2x2_d1"
 
 # Worked figures of each case: C_k in fF, ratio error and coupling in percent, the worst group and the pair
@@ -32,6 +33,10 @@ WORKED = {
         # -0.1 %, 0 and 0, so T1 is worst. Of the couplings 0.3 fF (T1 to T2) and 0.6 fF (T4 to T5), the second is
         # largest: 0.6 / 50 = 1.2 %.
         ODD: ([50.6, 49.5, 99.9, 200, 400], 1.2, 1, 1.2, {4, 5}),
+        # 1:1:1:1 array, C = 50, 50.5, 49.8, 49.7 fF, so C_u = 200 / 4 = 50 fF. The errors are 0, 1 %, -0.4 % and
+        # -0.6 %, so T2 is worst. Of 0.2 fF (T1 to T2), 0.1 fF (T1 to T4) and 0.35 fF (T3 to T4), the last is
+        # largest: 0.35 / 50 = 0.7 %.
+        QUAD: ([50, 50.5, 49.8, 49.7], 1.0, 2, 0.7, {3, 4}),
         # 2:2 array, C = 402.04 and 397.96 fF, so C_u = 800 / 4 = 200 fF. Each error is 2.04 / 400 = 0.51 %,
         # the worst being the first group found, and the coupling is 1.02 / 200 = 0.51 %: just past 0.5 %.
         W10: ([402.04, 397.96], 0.51, 1, 0.51, {1, 2}),
@@ -43,6 +48,9 @@ WORKED = {
         # 1:1:2:4:8 array, C = 50, 50, 100, 198, 402 fF, C_u = 50 fF. The errors are 0, 0, 0, -2/200 = -1 % and
         # 2/400 = 0.5 %, so T4 is worst. Of 0.2 fF (T2 to T4) and 0.45 fF (T3 to T5), the second is largest: 0.9 %.
         ODD: ([50, 50, 100, 198, 402], 1.0, 4, 0.9, {3, 5}),
+        # 1:1:1:1 array, C = 49.4, 50.2, 50.1, 50.3 fF, C_u = 200 / 4 = 50 fF. The errors are -1.2 %, 0.4 %, 0.2 %
+        # and 0.6 %, so T1 is worst. Of 0.3 fF (T1 to T3) and 0.15 fF (T2 to T4), the first is largest: 0.6 %.
+        QUAD: ([49.4, 50.2, 50.1, 50.3], 1.2, 1, 0.6, {1, 3}),
         # 2:2 array, C = 401.96 and 398.04 fF, C_u = 200 fF: 1.96 / 400 = 0.49 % and 0.98 / 200 = 0.49 %,
         # just inside 0.5 %
         W10: ([401.96, 398.04], 0.49, 1, 0.49, {1, 2}),

@@ -42,6 +42,11 @@ class Unit:
     box: db.Box
     row: int = -1  # the diffusion strip of a MOS finger
     axis: int = 0  # 0 when a MOS finger's channel runs along x, 1 along y
+    shown: tuple = None  # the size as printed: a MiM unit's sides along x and y, as Magic draws w and l
+
+    def __post_init__(self):
+        if self.shown is None:
+            self.shown = self.size
 
     @property
     def signature(self):
@@ -71,7 +76,11 @@ class Group:
     def label(self):
         kind, model, size, *common = self.key
         sizes = {"mos": ("w", "l"), "cap": ("w", "l"), "res": ("l",), "pnp": ("emitter w", "l")}[kind]
-        words = [model] + [f"{name}={number:g}" for name, number in zip(sizes, size)]
+
+        # Print each size as the netlist writes it, a MiM unit's w and l unsorted
+        shown = list(dict.fromkeys(element.shown for members in self.members.values() for element in members))
+        words = [model, " or ".join(" ".join(f"{name}={number:g}" for name, number in zip(sizes, each))
+                                    for each in shown or [size])]
         shared = {"mos": ("source", "bulk"), "cap": ("bottom",), "res": ("body",), "pnp": ("collector", "base")}[kind]
         words += [f"{name} {net}" for name, net in zip(shared, common)]
         return " ".join(words)
@@ -272,9 +281,10 @@ def _cap_units(layout):
     units = []
     for plate in layout.region("capm").each():
         box = plate.bbox()
-        size = tuple(sorted((layout.um(box.width()), layout.um(box.height()))))
+        sides = (layout.um(box.width()), layout.um(box.height()))
         centre = box.center()
-        units.append(Unit("cap", "cap_mim_m3_1", size, (layout.net("capm", centre), layout.net("met3", centre)), box))
+        nets = (layout.net("capm", centre), layout.net("met3", centre))
+        units.append(Unit("cap", "cap_mim_m3_1", tuple(sorted(sides)), nets, box, shown=sides))
     return units
 
 
@@ -522,13 +532,15 @@ def check(gds, spice):
             example = next(element for element in elements if element.signature == signature)
             category = MISSING_DUMMY if signature in dummy_signatures else MISMATCH
             what = "dummies like" if category == MISSING_DUMMY else "units like"
-            report.add(category, f"the schematic holds {count} {what} {example.name} ({_describe(signature)}), "
-                       f"the layout {found}")
+            report.add(category, f"the schematic holds {count} {what} {example.name} "
+                       f"({_describe(signature, example.shown)}), the layout {found}")
         elif found > count:
-            report.add(MISMATCH, f"the layout holds {found} units {_describe(signature)}, the schematic {count}")
+            example = next(element for element in elements if element.signature == signature)
+            report.add(MISMATCH, f"the layout holds {found} units {_describe(signature, example.shown)}, "
+                       f"the schematic {count}")
     for signature, extra in drawn.items():
         if signature not in wanted:
-            report.add(MISMATCH, f"the unit at {extra[0].where(layout.dbu)} ({_describe(signature)}) "
+            report.add(MISMATCH, f"the unit at {extra[0].where(layout.dbu)} ({_describe(signature, extra[0].shown)}) "
                        f"and {len(extra) - 1} more like it have no element in the schematic")
 
     # Groups from the schematic, units from the layout
@@ -577,9 +589,10 @@ def check(gds, spice):
     return report
 
 
-def _describe(signature):
+def _describe(signature, shown):
+    """A signature in words, with the size as shown: the netlist's w and l, or a drawn MiM unit's x and y sides."""
     kind, model, size, *nets = signature
-    words = [model] + [f"{number:g}" for number in size]
+    words = [model] + [f"{number:g}" for number in shown]
     for net in nets:
         words.append("/".join(sorted(str(name) for name in net)) if isinstance(net, frozenset) else str(net))
     return " ".join(words)

@@ -44,6 +44,11 @@ class Element:
     model: str  # the kit's name without its prefix
     nets: tuple  # mos: d g s b, cap: top bottom, res: a b body, pnp: c b e
     size: tuple  # mos: (w, l), cap: (w, l) sorted, res: (l,), pnp: emitter (w, l) from the model's name
+    shown: tuple = None  # the size as the netlist writes it, (w, l) unsorted for a cap; printed, never matched
+
+    def __post_init__(self):
+        if self.shown is None:
+            self.shown = self.size
 
     @property
     def dummy(self):
@@ -148,14 +153,15 @@ def _kit_element(number, name, nets, model, params):
     for key in needed:
         if key not in params:
             raise InputError(f"line {number}: {name} has no {key}=")
-    size = tuple(round(_number(number, key, params[key]), 4) for key in needed)
-    if kind == "cap":
-        size = tuple(sorted(size))
+    shown = tuple(round(_number(number, key, params[key]), 4) for key in needed)
+
+    # Match a MiM unit by its sorted sides, because the layout cannot tell which side was called w
+    size = tuple(sorted(shown)) if kind == "cap" else shown
     if kind == "pnp":
         emitter = PNP_MODEL.fullmatch(model)
         size = tuple(float(word.replace("p", ".")) for word in emitter.groups())
         model = "pnp_05v5"
-    return Element(name, kind, model, tuple(nets), size)
+    return Element(name, kind, model, tuple(nets), size, shown if kind == "cap" else size)
 
 
 def _flatten(subcircuits, cell, mapping, path, depth, out):

@@ -1,5 +1,6 @@
 """MiM unit-capacitor array"""
 
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -86,18 +87,19 @@ def _checked(groups, ring):
 
 
 def mim_array(w, l, groups, ring=False, kit="sky130"):
-    """Units of cap_mim_m3_1 in a near-square grid, one top-plate net a group, over one bottom plate.
+    """Units of cap_mim_m3_1 in a grid, one top-plate net a group, over one bottom plate.
 
     Each group is spread in pairs of units placed symmetrically about the array's centre, so that
     its centroid falls on the centre wherever the counts allow. With ring on, a ring of dummy units
     with their top plates tied to the bottom plate surrounds the grid.
     """
     groups, ring = _checked(groups, ring)
+    size = grid_size(groups)
     generated = magic.device(DEVICE, kit=kit, w=w, l=l)
 
     # Drop a unit that the array refuses, so nothing is cached for it
     try:
-        return _drawn(generated, groups, ring)
+        return _drawn(generated, groups, ring, size)
     except DrawError:
         magic.discard(generated)
         raise
@@ -110,30 +112,63 @@ def grid_size(groups):
     nearest the centre wins, then the one with the fewest slots, then the squarest. Ratioed groups
     also look at every grid up to twice as long as it is wide, and first take one that leaves no
     unit off the centre row without its partner of the same group, because a unit's lane and stub
-    are set by its row.
+    are set by its row. Where none of these pairs every unit, the squarest longer grid that pairs
+    every unit and leaves no row or column empty is taken. A single row is always such a grid,
+    because every unit lies in the centre row.
     """
     total = sum(groups)
     side = math.ceil(math.sqrt(total))
-    candidates = [(c, r) for c in (side, side + 1) for r in range(math.ceil(total / c), c + 1)]
-    if len(groups) > 1:
-        wider = [(math.ceil(total / r) + extra, r) for r in range(1, total + 1) for extra in (0, 1)]
-        candidates += [(c, r) for c, r in wider if max(c, r) <= 2 * min(c, r) and (c, r) not in candidates]
+    near = [(c, r) for c in (side, side + 1) for r in range(math.ceil(total / c), c + 1)]
+    if len(groups) == 1:
+        return min(near, key=lambda size: (size[0] * size[1], size[0] - size[1]))
+    wider = [(math.ceil(total / r) + extra, r) for r in range(1, total + 1) for extra in (0, 1)]
+    near += [(c, r) for c, r in wider if max(c, r) <= 2 * min(c, r) and (c, r) not in near]
+    owners = {}
+
+    def owner_of(size):
+        if size not in owners:
+            owners[size] = assign(groups, *size)
+        return owners[size]
 
     def score(size):
         columns, rows = size
-        if len(groups) == 1:
-            return (0, 0.0, columns * rows, columns - rows)
-        owner = assign(groups, columns, rows)
+        owner = owner_of(size)
         centre = ((columns - 1) / 2, (rows - 1) / 2)
         offset = 0.0
         for index, count in enumerate(groups):
             slots = [slot for slot, key in owner.items() if key == index]
             offset += math.hypot(sum(c for c, r in slots) / count - centre[0], sum(r for c, r in slots) / count - centre[1])
-        unpaired = sum(1 for (c, r), key in owner.items() if key is not None and 2 * r != rows - 1
-                       and owner.get((columns - 1 - c, rows - 1 - r)) != key)
-        return (unpaired, round(offset, 6), columns * rows, abs(columns - rows), -columns)
+        return (len(unpaired(owner, columns, rows)), round(offset, 6), columns * rows, abs(columns - rows), -columns)
 
-    return min(candidates, key=score)
+    best = min(near, key=score)
+    if not score(best)[0]:
+        return best
+
+    # Search the longer grids, squarest first, skipping those without a centre row wide enough for one unit of
+    # each odd group. An empty row or column would only add area.
+    odd = sum(count % 2 for count in groups)
+    longer = sorted(((c, r) for r in range(1, total + 1) for c in range(math.ceil(total / r), total + 1)
+                     if (c, r) not in near and (r % 2 and c >= odd or not odd)), key=lambda size: max(size) / min(size))
+    for _, sizes in itertools.groupby(longer, key=lambda size: max(size) / min(size)):
+        paired = [size for size in sizes if not unpaired(owner_of(size), *size) and _filled(owner_of(size), *size)]
+        if paired:
+            return min(paired, key=score)
+
+    # Refuse a list that no grid pairs, rather than draw a unit whose lane its group cannot balance
+    raise DrawError(f"mim: groups = {list(groups)} cannot be drawn: no grid gives every unit off the centre row "
+                    "a mirrored partner of its own group")
+
+
+def unpaired(owner, columns, rows):
+    """Slots off the centre row whose unit has no unit of its own group mirrored through the centre."""
+    return [(c, r) for (c, r), key in sorted(owner.items()) if key not in (None, DUMMY) and 2 * r != rows - 1
+            and owner.get((columns - 1 - c, rows - 1 - r)) != key]
+
+
+def _filled(owner, columns, rows):
+    """True when every row and every column of the grid holds a unit."""
+    taken = [slot for slot, key in owner.items() if key is not None]
+    return {c for c, r in taken} == set(range(columns)) and {r for c, r in taken} == set(range(rows))
 
 
 def assign(groups, columns, rows):
@@ -215,7 +250,7 @@ def unit_boxes(cell, child):
     return unit
 
 
-def _drawn(generated, groups, ring):
+def _drawn(generated, groups, ring, size):
     params = generated.params
     w, l = params["w"], params["l"]
     cell = Cell(mim_name(w, l, groups, ring))
@@ -224,7 +259,7 @@ def _drawn(generated, groups, ring):
     names = [f"T{index + 1}" for index in range(len(groups))]
 
     # Slots of the grid, with the dummy ring around the groups' grid
-    columns, rows = grid_size(groups)
+    columns, rows = size
     owner = assign(groups, columns, rows)
     if ring:
         owner = {(c + 1, r + 1): key for (c, r), key in owner.items()}

@@ -110,7 +110,7 @@ The mirror draws no diode connection, so the block joins the input's drain to G.
 
 ## MiM capacitor array
 
-`visal.primitives.mim.mim_array(w, l, groups, ring)` draws units of cap_mim_m3_1, each `w` by `l` um, in a grid as near square as the counts allow. `groups` lists the unit count of each group, for example [1, 2, 4] for a binary-weighted array or [5] for one large capacitor. Each group's units are placed in pairs mirrored through the array's centre, so that a group's centroid falls on the centre wherever the counts allow. The pin list's notes give each unit's group and each group's centroid offset. With `ring` on, a ring of dummy units surrounds the grid, and each dummy has both plates on BOT. A ring is only worth its area where a ratio matters, so the timing capacitor is drawn as `mim_w30_l30_g5_d0`.
+`visal.primitives.mim.mim_array(w, l, groups, ring)` draws units of cap_mim_m3_1, each `w` by `l` um (`w` along x, as Magic's generator draws it), in a grid as near square as the counts allow. `groups` lists the unit count of each group, for example [1, 2, 4] for a binary-weighted array or [5] for one large capacitor. Each group's units are placed in pairs mirrored through the array's centre, so that a group's centroid falls on the centre wherever the counts allow. The pin list's notes give each unit's group and each group's centroid offset. With `ring` on, a ring of dummy units surrounds the grid, and each dummy has both plates on BOT. A ring is only worth its area where a ratio matters, so the timing capacitor is drawn as `mim_w30_l30_g5_d0`.
 
 All bottom plates form one met3 plate, and a p-tap ring encloses the array. No met5 is used, and each group's pin sits on the top edge in met4. A lone group, such as the timing capacitor, is wired in met4 to a channel on the left of each column and up to a met4 track above the grid.
 
@@ -122,7 +122,7 @@ An array of two groups or more is routed for its ratio:
 - The plane and the met2 shields are on B rather than on BOT. A track spans the array for a group of two units as it does for eight, so BOT metal along the tracks would add a capacitance to BOT that does not scale with the unit count.
 - The fill and the plane's holes keep 0.45 um from other metal, not 0.4 um, because Magic's wide-metal checks (m3.3c, m4.5a) flag a space of exactly 0.4 um beside a hole or a notch in wide metal. No fill goes between a top plate and its own contact strip, where a finger of fill joined to the wide fill trips m4.5a.
 
-The grid is chosen so that no unit outside the centre row lacks its mirror partner of the same group. Where two groups of odd count must share a mirrored pair of slots, the pair lies in the centre row, so that both units get the same lane. For 1, 1, 2, 4 and 8 units this gives a 6 by 3 grid where a 5 by 4 grid would put the two single units in different rows.
+The grid is chosen so that every unit outside the centre row has its mirror partner of the same group. Where two groups of odd count must share a mirrored pair of slots, the pair lies in the centre row, so that both units get the same lane. For 1, 1, 2, 4 and 8 units this gives a 6 by 3 grid where a 5 by 4 grid would put the two single units in different rows. The grids up to twice as long as they are wide are searched first. If none of them pairs every unit, the squarest longer grid that does and that leaves no row or column empty is taken. A single row always qualifies, because every unit then lies in the centre row, so no group list is refused for its pairing. Four groups of one unit are therefore drawn in a single row of four (6 by 3 slots with the ring, `mim_w5_l5_g1x1x1x1_d1`), where a 3 by 3 grid would leave one unit alone in the top row with a lane one row pitch longer. Every other ratioed array of `signoff/primitives.toml` is paired on a grid up to twice as long as it is wide.
 
 | Port | Layer | Function |
 |---|---|---|
@@ -139,6 +139,7 @@ The grid is chosen so that no unit outside the centre row lacks its mirror partn
 | `mim_w5_l5_g1x2x4_d1` | 62.94 | 0.043 | 0.004 | 2,205 |
 | `mim_w5_l5_g1x1x2x4x8_d1` | 63.43 | 0.039 | 0.007 | 3,815 |
 | `mim_w10_l10_g2x2_d1` | 225.7 | 0.011 | 0.001 | 3,105 |
+| `mim_w5_l5_g1x1x1x1_d1` | 61.12 | 0 | 0 | 1,470 |
 | `mim_w2_l2_g1x1_d0` | 11.90 | 0.108 | 0 | 150 |
 | `mim_w4_l3_g2x3_d1` | 32.77 | 0.091 | 0.011 | 1,412 |
 | `mim_w2_l30_g2x2_d1` | 158.8 | 0.008 | 0.002 | 3,828 |
@@ -146,7 +147,7 @@ The grid is chosen so that no unit outside the centre row lacks its mirror partn
 | `mim_w2p5_l3_g1x1x1_d1` | 21.33 | 0 | 0 | 652 |
 | `mim_w3_l3_g1x1x2x4x8_d1` | 26.74 | 0.086 | 0.018 | 2,385 |
 
-The first three rows come from `signoff run signoff/primitives.toml` on 2026-12-22 (SIGNOFF PASS), and the others from `signoff sim signoff/primitives.toml mim_ratio_small --corner tt` on the same layouts. The areas are the sign-off run's area figures. A coupling of 0 means that Magic extracts no capacitance at all between two groups. C_u holds the wiring: the extracted netlist of `mim_w5_l5_g1x2x4_d1` in that run holds 9.91, 19.73 and 39.61 fF from T1, T2 and T3 to BOT, 9.9 fF a unit, so C_u is 62.9 fF, of which 53.0 fF is the unit itself (C1 less the 9.91 fF). Magic also adds about 86 fF from each 30 by 30 um top plate to BOT (extraction in `signoff run signoff/primitives.toml` on 2026-12-21).
+The first four rows come from `signoff run signoff/primitives.toml` on 2026-12-22 (SIGNOFF PASS), and the others from `signoff sim signoff/primitives.toml mim_ratio_small --corner tt` on the same layouts. The areas are the sign-off run's area figures. A coupling of 0 means that Magic extracts no capacitance at all between two groups. The extracted netlist of `mim_w5_l5_g1x1x1x1_d1` gives each of its four groups 8.0733 fF of wiring to BOT, the same to the last digit, so its ratio error is 0. C_u holds the wiring: the extracted netlist of `mim_w5_l5_g1x2x4_d1` in that run holds 9.91, 19.73 and 39.61 fF from T1, T2 and T3 to BOT, 9.9 fF a unit, so C_u is 62.9 fF, of which 53.0 fF is the unit itself (C1 less the 9.91 fF). Magic also adds about 86 fF from each 30 by 30 um top plate to BOT (extraction in `signoff run signoff/primitives.toml` on 2026-12-21).
 
 ## Poly resistor string
 
@@ -206,7 +207,7 @@ The geometry checker reads a layout and its schematic netlist and reports three 
 | 1 | A missing dummy, an open ring, or a layout that does not hold the schematic's devices (`mismatch`) |
 | 2 | An input that cannot be read: a missing, truncated or garbled file, a label on no conductor, two labels on one net, tap under neither psdm nor nsdm or under both, or a netlist line the checker does not read |
 
-The checker finds the devices of the layout from its layers: a MOS finger at each poly crossing of diffusion, a MiM unit at each capm shape, a res_xhigh_po segment at each poly body under poly.res and urpm, and a pnp_05v5 at each pnp marker. Nets are traced from diffusion and tap through li and met1 to met4, with diffusion split at each channel, poly at each resistor body and via3 at the capacitor plates. A net takes its name from the top cell's labels, and an unlabelled net takes the name of the one internal net of the schematic that it can be. Each drawn device is then matched to an element of the schematic by its model, size and terminal nets.
+The checker finds the devices of the layout from its layers: a MOS finger at each poly crossing of diffusion, a MiM unit at each capm shape, a res_xhigh_po segment at each poly body under poly.res and urpm, and a pnp_05v5 at each pnp marker. Nets are traced from diffusion and tap through li and met1 to met4, with diffusion split at each channel, poly at each resistor body and via3 at the capacitor plates. A net takes its name from the top cell's labels, and an unlabelled net takes the name of the one internal net of the schematic that it can be. Each drawn device is then matched to an element of the schematic by its model, size and terminal nets. A MiM unit is matched by its two sides in either order, because a layout cannot tell which side the schematic calls w. The report prints a MiM unit's w and l in the order of the schematic, and a unit found only in the layout with its side along x first, which is the side that Magic's generator draws as w.
 
 What the checker expects comes from the schematic:
 
