@@ -1,4 +1,4 @@
-* Buffer loop gain and phase margin, Tian's probe between OUT and INN, in unity gain with the resistor load
+* Buffer loop gain, Tian's probe between OUT and INN, in unity gain with the resistor load
 .csparam vtop = {vdd - 0.05}
 
 Xdut vdd 0 inp inn out ibias pd buffer
@@ -34,10 +34,11 @@ Iprobe 0 out dc 0 ac 0
 
 .control
 set num_threads=1
-set pm_worst = 1000
-set pm_where = 0
-set crossed = 1
+set wr_singlescale
+set wr_vecnames
 
+* Write the loop gain at each input as a table of frequency and T, which python -m visal.loopbench bufloop
+* reads. No input above VDD - 50 mV is applied.
 foreach millivolts 50 300 350 400 450 500 550 600 650 700 1750
   let volts = $millivolts / 1000
   if volts <= vtop
@@ -46,7 +47,7 @@ foreach millivolts 50 300 350 400 450 500 550 600 650 700 1750
     * Voltage injection
     alter @vprobe[acmag] = 1
     alter @iprobe[acmag] = 0
-    ac dec 50 10 1g
+    ac dec 50 1 1g
     let vv = v(out)
     let iv = i(vprobe)
     set voltage_run = $curplot
@@ -54,7 +55,7 @@ foreach millivolts 50 300 350 400 450 500 550 600 650 700 1750
     * Current injection
     alter @vprobe[acmag] = 0
     alter @iprobe[acmag] = 1
-    ac dec 50 10 1g
+    ac dec 50 1 1g
     let vc = v(out)
     let ic = i(vprobe)
 
@@ -63,33 +64,12 @@ foreach millivolts 50 300 350 400 450 500 550 600 650 700 1750
     let vv = {$voltage_run}.vv
     let iv = {$voltage_run}.iv
     let loop = -1 / (1 - 1 / (2 * (iv * vc - vv * ic) + vv + ic))
-    let loop_db = db(loop)
-    let loop_deg = 180 / pi * cph(loop)
-
-    * Unity-gain frequency, the first fall through 0 dB, and the margin there
-    let ugf = 0
-    meas ac ugf when loop_db=0 fall=1
-    if ugf > 0
-      meas ac phase find loop_deg at=$&ugf
-      let pm = 180 + phase
-      echo "pm_{$millivolts}mv = $&pm"
-      echo "ugf_{$millivolts}mv_hz = $&ugf"
-      if pm < $pm_worst
-        set pm_worst = "$&pm"
-        set pm_where = $millivolts
-      end
-    else
-      echo "no unity-gain crossing at $millivolts mV"
-      set crossed = 0
-    end
+    let loop_re = real(loop)
+    let loop_im = imag(loop)
+    wrdata bufloop_{$millivolts}mv.txt loop_re loop_im
+    echo "wrote bufloop_{$millivolts}mv.txt"
+    destroy all
   end
-end
-
-* Lowest margin, printed only where every input crossed unity
-if $crossed = 1
-  let pm_at_v = $pm_where / 1000
-  echo "pm_deg = $pm_worst"
-  echo "pm_at_v = $&pm_at_v"
 end
 .endc
 .end

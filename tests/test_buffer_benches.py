@@ -1,11 +1,16 @@
 """Buffer benches on written netlists"""
 
+import ast
+import cmath
 import math
 import os
 import re
+import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -144,31 +149,281 @@ def two_pole_margin(gain, r1, c1, r2, c2):
 
 LOOP_INPUTS = [50, 300, 350, 400, 450, 500, 550, 600, 650, 700, 1750]
 
+# Each stage of the three-pole cases is gm R into R || C with R = 1 MOhm and C = 15.915 pF
+THREE_POLE_HZ = 1 / (2 * math.pi * 1e6 * 15.915e-12)
+
+
+def three_pole_figures(gain, pole=THREE_POLE_HZ):
+    """Unity-gain frequency, phase margin, gain margin and gain at 1 Hz in dB of gain / (1 + s/p)^3."""
+    x = math.sqrt(gain ** (2 / 3) - 1)
+    return (x * pole, 180 - 3 * math.degrees(math.atan(x)), 20 * math.log10(8 / gain),
+            20 * math.log10(gain) - 15 * math.log10(1 + (1 / pole) ** 2))
+
+
+def read_loops(folder, bench, vdd=1.8, environment=None):
+    """What python -m visal.loopbench prints for a folder, run from the repository as sign-off runs it.
+
+    Gives the exit code, the figures, the other lines and stderr. SIGNOFF_VDD is set to vdd unless an
+    environment is given.
+    """
+    environment = os.environ | {"SIGNOFF_VDD": str(vdd)} if environment is None else environment
+    done = subprocess.run([sys.executable, "-m", "visal.loopbench", bench, str(folder)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60, env=environment)
+    print(done.stdout + done.stderr)
+    figures, lines = {}, []
+    for line in done.stdout.splitlines():
+        if match := FIGURE.match(line):
+            assert NUMBER.fullmatch(match[2]), f"no number in '{line}'"
+            figures[match[1]] = float(match[2])
+        else:
+            lines.append(line)
+    return SimpleNamespace(code=done.returncode, figures=figures, lines=lines, error=done.stderr)
+
+
+def run_loop_bench(folder, netlist, vdd=1.8):
+    """Run bufloop.sp on a netlist, then its reader, which must exit cleanly."""
+    run_bench(folder, "bufloop.sp", netlist, [], vdd=vdd)
+    reading = read_loops(folder, "bufloop", vdd)
+    assert reading.code == 0, reading.error
+    return reading
+
+
+def said(reading, text):
+    """Whether a line of the reader holds the text."""
+    return any(text in line for line in reading.lines)
+
 
 @pytest.mark.parametrize("name, c2", [("loop_pm_65p6.spice", 8e-12), ("loop_pm_38p8.spice", 32e-12)])
 def test_loop_phase_margin(tmp_path, name, c2):
     print(f"loop bench on {name}")
-    figures = run_bench(tmp_path, "bufloop.sp", case(name), ["pm_deg", "pm_at_v"])
+    reading = run_loop_bench(tmp_path, case(name))
+    figures = reading.figures
     ugf, margin = two_pole_margin(1000, 1e6, 1.6e-9, 1e5, c2)
-    print(f"pm_deg {figures['pm_deg']}, worked {margin:.3f} deg at {ugf:.0f} Hz")
+    f1, f2 = 1 / (2 * math.pi * 1e6 * 1.6e-9), 1 / (2 * math.pi * 1e5 * c2)
+    gain_db = 60 - 10 * math.log10(1 + (1 / f1) ** 2) - 10 * math.log10(1 + (1 / f2) ** 2)
+    print(f"pm_deg {figures['pm_deg']}, worked {margin:.3f} deg at {ugf:.0f} Hz; gain at 1 Hz worked {gain_db:.4f} dB")
     assert abs(figures["pm_deg"] - margin) < 0.5
     for millivolts in LOOP_INPUTS:
         assert abs(figures[f"pm_{millivolts}mv"] - margin) < 0.5
         assert figures[f"ugf_{millivolts}mv_hz"] == pytest.approx(ugf, rel=0.01)
+        assert figures[f"gain_{millivolts}mv_db"] == pytest.approx(gain_db, abs=0.01)
     assert round(figures["pm_at_v"] * 1e3) in LOOP_INPUTS
+    assert figures["uncrossed"] == 0
+
+    # Check that two poles, whose phase never reaches -180 deg, give no gain margin and say so
+    assert not [name for name in figures if name.startswith("gm_")]
+    assert said(reading, "the buffer loop passes -180 deg below 1 GHz at no input, so it has no gain margin")
 
 
 def test_loop_skips_inputs_near_the_supply(tmp_path):
     print("loop bench at 1.62 V: no input above 1.57 V")
-    figures = run_bench(tmp_path, "bufloop.sp", case("loop_pm_65p6.spice"), ["pm_deg", "pm_50mv", "pm_700mv"], vdd=1.62)
-    assert "pm_1750mv" not in figures
+    reading = run_loop_bench(tmp_path, case("loop_pm_65p6.spice"), vdd=1.62)
+    assert {"pm_deg", "pm_50mv", "pm_700mv"} <= set(reading.figures)
+    assert "pm_1750mv" not in reading.figures
+    assert not (tmp_path / "bufloop_1750mv.txt").exists()
 
 
-def test_loop_without_unity_gain_fails(tmp_path):
-    print("a loop gain below unity must give no margin")
-    with pytest.raises(RuntimeError):
-        run_bench(tmp_path, "bufloop.sp", case("loop_below_unity.spice"), ["pm_deg"])
-    assert not re.search(r"(?m)^\s*pm_deg\s*=", (tmp_path / "run.log").read_text())
+def test_loop_below_unity_gives_no_phase_margin(tmp_path):
+    print("a loop gain below unity at every input is stable and counted, and gives no margin")
+    reading = run_loop_bench(tmp_path, case("loop_below_unity.spice"))
+    assert reading.figures["uncrossed"] == len(LOOP_INPUTS)
+    for millivolts in LOOP_INPUTS:
+        assert said(reading, f"the buffer loop stays below unity at {millivolts} mV, by 6.02 dB")
+        assert reading.figures[f"gain_{millivolts}mv_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert said(reading, "the buffer loop crosses unity at no input, so it has no phase margin")
+    assert not [name for name in reading.figures if name.startswith(("pm_", "ugf_", "gm_"))]
+
+
+def test_loop_rising_back_through_unity_gives_no_margin(tmp_path):
+    print("loop bench on loop_rises_back_at_700mv.spice: 4 / (1 + s/p)^3, and a resonance above unity at 0.7 V")
+    reading = run_loop_bench(tmp_path, case("loop_rises_back_at_700mv.spice"))
+    figures = reading.figures
+    ugf, margin, gain_margin, gain_db = three_pole_figures(4)
+
+    # Check that every other input gives its margins, and that 0.7 V gives none and says why
+    for millivolts in LOOP_INPUTS:
+        assert figures[f"gain_{millivolts}mv_db"] == pytest.approx(gain_db, abs=0.01)
+        if millivolts == 700:
+            continue
+        assert abs(figures[f"pm_{millivolts}mv"] - margin) < 0.2
+        assert figures[f"ugf_{millivolts}mv_hz"] == pytest.approx(ugf, rel=0.005)
+        assert abs(figures[f"gm_{millivolts}mv_db"] - gain_margin) < 0.1
+    assert not [name for name in figures if name.startswith(("pm_700", "ugf_700", "gm_700"))]
+    assert said(reading, "the buffer loop at 700 mV rises back through unity at 6.5")
+
+    # Check that the loop then gives no overall figure
+    assert said(reading, "the buffer loop has no phase or gain margin, because 1 input(s) gave none (700 mV)")
+    assert not {"pm_deg", "pm_at_v", "gm_db", "gm_at_v"} & set(figures)
+
+
+def test_conditionally_stable_loop_gives_no_margin(tmp_path):
+    print("loop bench on loop_conditionally_stable.spice: the phase passes -180 deg down and up again above unity")
+    reading = run_loop_bench(tmp_path, case("loop_conditionally_stable.spice"))
+    for millivolts in LOOP_INPUTS:
+        line = next(line for line in reading.lines if line.startswith(f"the buffer loop at {millivolts} mV passes"))
+        assert "-180 deg at 17.8" in line and "-180 deg at 969." in line
+        assert reading.figures[f"gain_{millivolts}mv_db"] == pytest.approx(139.87, abs=0.01)
+    assert not [name for name in reading.figures if name.startswith(("pm_", "ugf_", "gm_"))]
+    assert reading.figures["uncrossed"] == 0
+
+
+@pytest.mark.parametrize("name, gain, passes", [("loop_gm_9p9.spice", 2.56, False), ("loop_gm_10p1.spice", 2.5, True)])
+def test_gain_margin_either_side_of_the_row(tmp_path, name, gain, passes):
+    ugf, margin, gain_margin, gain_db = three_pole_figures(gain)
+    print(f"loop bench on {name}: worked GM {gain_margin:.4f} dB, PM {margin:.3f} deg at {ugf:.1f} Hz, {gain_db:.4f} dB at 1 Hz")
+    figures = run_loop_bench(tmp_path, case(name)).figures
+    print(f"gm_db {figures['gm_db']}, pm_deg {figures['pm_deg']}")
+    assert abs(figures["gm_db"] - gain_margin) < 0.1
+    assert (figures["gm_db"] >= 10) == passes
+    assert abs(figures["pm_deg"] - margin) < 0.2
+    for millivolts in LOOP_INPUTS:
+        assert abs(figures[f"gm_{millivolts}mv_db"] - gain_margin) < 0.1
+        assert figures[f"ugf_{millivolts}mv_hz"] == pytest.approx(ugf, rel=0.005)
+        assert figures[f"gain_{millivolts}mv_db"] == pytest.approx(gain_db, abs=0.01)
+
+
+@pytest.mark.parametrize("name, gain, vdd, worst_mv", [
+    ("loop_margin_falls_with_vin.spice", lambda vin: 2 + vin, 1.8, 1750),
+    ("loop_margin_rises_with_vin.spice", lambda vin: 3.8 - vin, 1.8, 50),
+    ("loop_margin_falls_with_vin.spice", lambda vin: 2 + vin, 1.62, 700),
+])
+def test_least_margins_over_the_inputs(tmp_path, name, gain, vdd, worst_mv):
+    print(f"loop bench on {name} at {vdd} V: least margins at {worst_mv} mV")
+    figures = run_loop_bench(tmp_path, case(name), vdd=vdd).figures
+    inputs = [millivolts for millivolts in LOOP_INPUTS if millivolts <= 1000 * vdd - 50]
+
+    # Check each input against its closed form
+    for millivolts in inputs:
+        ugf, margin, gain_margin, gain_db = three_pole_figures(gain(millivolts / 1000))
+        assert abs(figures[f"pm_{millivolts}mv"] - margin) < 0.2
+        assert figures[f"ugf_{millivolts}mv_hz"] == pytest.approx(ugf, rel=0.005)
+        assert abs(figures[f"gm_{millivolts}mv_db"] - gain_margin) < 0.1
+        assert figures[f"gain_{millivolts}mv_db"] == pytest.approx(gain_db, abs=0.01)
+
+    # Check the least of each, and where it falls
+    _, margin, gain_margin, _ = three_pole_figures(gain(worst_mv / 1000))
+    print(f"pm_deg {figures['pm_deg']} at {figures['pm_at_v']} V, worked {margin:.3f}; "
+          f"gm_db {figures['gm_db']} at {figures['gm_at_v']} V, worked {gain_margin:.4f}")
+    assert figures["pm_deg"] == min(figures[f"pm_{millivolts}mv"] for millivolts in inputs)
+    assert figures["gm_db"] == min(figures[f"gm_{millivolts}mv_db"] for millivolts in inputs)
+    assert abs(figures["pm_deg"] - margin) < 0.2
+    assert abs(figures["gm_db"] - gain_margin) < 0.1
+    assert figures["pm_at_v"] == figures["gm_at_v"] == pytest.approx(worst_mv / 1000)
+
+
+@pytest.fixture(scope="module")
+def written_loop(tmp_path_factory):
+    """A folder of tables that bufloop.sp wrote at 1.8 V for loop_gm_9p9.spice."""
+    folder = tmp_path_factory.mktemp("bufloop")
+    run_bench(folder, "bufloop.sp", case("loop_gm_9p9.spice"), [])
+    return folder
+
+
+def damage_table(path, how):
+    """Spoil one written table."""
+    text = path.read_text()
+    lines = text.splitlines(keepends=True)
+    if how == "missing":
+        path.unlink()
+    elif how == "garbled":
+        path.write_text(text.replace(lines[40].split()[1], "0.5x", 1))
+    elif how == "cut in a line":
+        path.write_text(text[:-20])
+    elif how == "cut at a line":
+        path.write_text("".join(lines[:-30]))
+    elif how == "not finite":
+        path.write_text(text.replace(lines[40].split()[2], "nan", 1))
+    elif how == "too few points":
+        path.write_text("".join(lines[:1] + lines[1::30]))
+    elif how == "no header":
+        path.write_text("".join(lines[1:]))
+    elif how == "empty":
+        path.write_text("")
+
+
+@pytest.mark.parametrize("how", ["missing", "garbled", "cut in a line", "cut at a line", "not finite", "too few points",
+                                 "no header", "empty"])
+def test_loop_reader_refuses_a_spoilt_table(tmp_path, written_loop, how):
+    print(f"loop reader on a folder with one table {how}")
+    folder = tmp_path / "run"
+    shutil.copytree(written_loop, folder)
+    assert read_loops(folder, "bufloop").code == 0
+    damage_table(folder / "bufloop_450mv.txt", how)
+    reading = read_loops(folder, "bufloop")
+    assert reading.code != 0
+    assert "bufloop_450mv.txt" in reading.error
+    assert not reading.figures
+
+
+@pytest.mark.parametrize("environment, words", [
+    ({"SIGNOFF_VDD": "1.62"}, "bufloop_1750mv.txt is not a table of an input applied"),
+    ({}, "SIGNOFF_VDD is not set"),
+    ({"SIGNOFF_VDD": "high"}, "not a number"),
+])
+def test_loop_reader_needs_the_supply_of_the_run(written_loop, environment, words):
+    print(f"loop reader on a run at 1.8 V with {environment or 'no SIGNOFF_VDD'}")
+    outside = {name: value for name, value in os.environ.items() if name != "SIGNOFF_VDD"}
+    reading = read_loops(written_loop, "bufloop", environment=outside | environment)
+    assert reading.code != 0
+    assert words in reading.error
+    assert not reading.figures
+
+
+@pytest.mark.parametrize("bench", ["bufloop", "loop"])
+def test_loop_reader_on_an_empty_folder_fails(tmp_path, bench):
+    print(f"{bench} reader on an empty folder and on a missing one")
+    for folder in (tmp_path, tmp_path / "missing"):
+        reading = read_loops(folder, bench)
+        assert reading.code != 0 and reading.error
+        assert not reading.figures
+
+
+def write_loop_tables(folder, gain, inputs=LOOP_INPUTS):
+    """Write a table of gain(f) at 50 points a decade from 1 Hz to 1 GHz for each input, as bufloop.sp does."""
+    frequencies = [10 ** (k / 50) for k in range(451)]
+    for millivolts in inputs:
+        rows = [" frequency       loop_re         loop_im        \n"]
+        rows += [f" {f:.8e} {gain(f).real: .8e} {gain(f).imag: .8e} \n" for f in frequencies]
+        (folder / f"bufloop_{millivolts}mv.txt").write_text("".join(rows))
+
+
+def test_loop_reader_counts_a_crossing_of_minus_540_deg(tmp_path):
+    print("a phase falling as log f from 0 to -720 deg at 1 GHz, |T| 0.2 up to 100 kHz and 0.5 above")
+
+    # The phase passes -180 deg at 177.8 Hz with |T| = -13.98 dB and -540 deg at 5.623 MHz with -6.02 dB
+    def gain(f):
+        return (0.2 if f < 1e5 else 0.5) * cmath.exp(-1j * math.radians(720 * math.log10(f) / 9))
+
+    write_loop_tables(tmp_path, gain)
+    reading = read_loops(tmp_path, "bufloop")
+    assert reading.code == 0
+    assert reading.figures["uncrossed"] == len(LOOP_INPUTS)
+    assert reading.figures["gm_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert reading.figures["gm_50mv_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert said(reading, "the buffer loop crosses unity at no input, so it has no phase margin")
+
+
+def test_loop_reader_refuses_a_turn_it_cannot_follow(tmp_path):
+    print("|T| = 2 to 1 kHz with the phase stepping by 150 deg at 100 Hz, then falling as 1/f")
+
+    # Either way round the step, the phase may have passed -180 deg with |T| = 2
+    def gain(f):
+        return 2 / max(1, f / 1e3) * cmath.exp(-1j * math.radians(10 if f < 100 else 160))
+
+    write_loop_tables(tmp_path, gain)
+    reading = read_loops(tmp_path, "bufloop")
+    assert reading.code == 0
+    assert said(reading, "the buffer loop at 50 mV turns its phase too far between two points near 97.72 Hz")
+    assert not [name for name in reading.figures if name.startswith(("pm_", "gm_"))]
+
+
+def test_loop_reader_uses_the_standard_library_only():
+    print("visal/loopbench.py runs under the system python3, so it may import only the standard library")
+    tree = ast.parse((ROOT / "visal" / "loopbench.py").read_text())
+    imported = {alias.name.split(".")[0] for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names}
+    imported |= {node.module.split(".")[0] for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
+    print(f"imports: {sorted(imported)}")
+    assert imported <= sys.stdlib_module_names
 
 
 SETTLE = ["ring_mv", "ring_at_v"] + [f"ring_{run}_{mv}mv" for run in ("rest", "restart") for mv in (300, 900, 1500)]
