@@ -28,6 +28,34 @@ Dlow3 clamplow xdut.vm dclamp
 Dlow4 clamplow xdut.rbm dclamp
 Dlow5 clamplow rct dclamp
 Dlow6 clamplow xdut.rcm dclamp
+* Clamps on GC, between RZ and MC, and on the nodes of the buffer's damping resistors R3 and R4. They
+* carry no current at DC and so can settle at a false solution like the string's nodes
+Dhigh_gc xdut.gc clamphigh dclamp
+Dhigh_nc3 xdut.xbuf.nc3 clamphigh dclamp
+Dhigh_n3_1 xdut.xbuf.n3_1 clamphigh dclamp
+Dhigh_n3_2 xdut.xbuf.n3_2 clamphigh dclamp
+Dhigh_n3_3 xdut.xbuf.n3_3 clamphigh dclamp
+Dhigh_n3_4 xdut.xbuf.n3_4 clamphigh dclamp
+Dhigh_n3_5 xdut.xbuf.n3_5 clamphigh dclamp
+Dhigh_nc4 xdut.xbuf.nc4 clamphigh dclamp
+Dhigh_n4_1 xdut.xbuf.n4_1 clamphigh dclamp
+Dhigh_n4_2 xdut.xbuf.n4_2 clamphigh dclamp
+Dhigh_n4_3 xdut.xbuf.n4_3 clamphigh dclamp
+Dhigh_n4_4 xdut.xbuf.n4_4 clamphigh dclamp
+Dhigh_n4_5 xdut.xbuf.n4_5 clamphigh dclamp
+Dlow_gc clamplow xdut.gc dclamp
+Dlow_nc3 clamplow xdut.xbuf.nc3 dclamp
+Dlow_n3_1 clamplow xdut.xbuf.n3_1 dclamp
+Dlow_n3_2 clamplow xdut.xbuf.n3_2 dclamp
+Dlow_n3_3 clamplow xdut.xbuf.n3_3 dclamp
+Dlow_n3_4 clamplow xdut.xbuf.n3_4 dclamp
+Dlow_n3_5 clamplow xdut.xbuf.n3_5 dclamp
+Dlow_nc4 clamplow xdut.xbuf.nc4 dclamp
+Dlow_n4_1 clamplow xdut.xbuf.n4_1 dclamp
+Dlow_n4_2 clamplow xdut.xbuf.n4_2 dclamp
+Dlow_n4_3 clamplow xdut.xbuf.n4_3 dclamp
+Dlow_n4_4 clamplow xdut.xbuf.n4_4 dclamp
+Dlow_n4_5 clamplow xdut.xbuf.n4_5 dclamp
 
 * Go straight to gmin stepping: a plain Newton start can run the resistor nodes far enough out to overflow
 * the kit's resistor expression, which ngspice reports as an error

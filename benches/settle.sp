@@ -31,6 +31,32 @@ Dlow0 clamplow out dclamp
 Dlow1 clamplow r1 dclamp
 Dlow2 clamplow r2 dclamp
 Dlow3 clamplow r3 dclamp
+* Clamps on the nodes of the damping resistors R3 and R4 inside the buffer, which carry no current at
+* DC and so can settle at a false solution like the load's nodes
+Dhigh_nc3 xdut.nc3 clamphigh dclamp
+Dhigh_n3_1 xdut.n3_1 clamphigh dclamp
+Dhigh_n3_2 xdut.n3_2 clamphigh dclamp
+Dhigh_n3_3 xdut.n3_3 clamphigh dclamp
+Dhigh_n3_4 xdut.n3_4 clamphigh dclamp
+Dhigh_n3_5 xdut.n3_5 clamphigh dclamp
+Dhigh_nc4 xdut.nc4 clamphigh dclamp
+Dhigh_n4_1 xdut.n4_1 clamphigh dclamp
+Dhigh_n4_2 xdut.n4_2 clamphigh dclamp
+Dhigh_n4_3 xdut.n4_3 clamphigh dclamp
+Dhigh_n4_4 xdut.n4_4 clamphigh dclamp
+Dhigh_n4_5 xdut.n4_5 clamphigh dclamp
+Dlow_nc3 clamplow xdut.nc3 dclamp
+Dlow_n3_1 clamplow xdut.n3_1 dclamp
+Dlow_n3_2 clamplow xdut.n3_2 dclamp
+Dlow_n3_3 clamplow xdut.n3_3 dclamp
+Dlow_n3_4 clamplow xdut.n3_4 dclamp
+Dlow_n3_5 clamplow xdut.n3_5 dclamp
+Dlow_nc4 clamplow xdut.nc4 dclamp
+Dlow_n4_1 clamplow xdut.n4_1 dclamp
+Dlow_n4_2 clamplow xdut.n4_2 dclamp
+Dlow_n4_3 clamplow xdut.n4_3 dclamp
+Dlow_n4_4 clamplow xdut.n4_4 dclamp
+Dlow_n4_5 clamplow xdut.n4_5 dclamp
 
 .control
 set num_threads=1

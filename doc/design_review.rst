@@ -19,9 +19,12 @@ found on. They measure no part of the new design. Where a row says *not yet
 covered*, it names the rows of the open-items list (``signoff/pending``) that
 track what will cover it. Rows keyed ``modulator:spec:ROW`` are specification
 rows that ``signoff run signoff/modulator.toml`` judges; rows keyed
-``visal:...`` are the project's own. The section *Reviews of the buffer's
-topology* at the end holds the two readings of the buffer made before it was
-signed off on its schematic.
+``visal:...`` are the project's own. The section *Third review* answers
+findings 16, 17 and 21 to 23 of the third part, *Third review: stability and
+mismatch of the V-to-I converter, and the comparator's rows*, and holds the
+reading of the buffer's compensation change. The section *Reviews of the
+buffer's topology* at the end holds the two readings of the buffer made before
+it was signed off on its schematic.
 
 Findings
 ========
@@ -77,14 +80,15 @@ Findings
        nodes. *Visal architecture, section Buffer.*
      - On the schematic, for the buffer's own loop. C1 and C2 (0.8 pF) run
        from OUT to A2 and B2, the sources of the output branch's cascodes,
-       and C3 and C4 (50 fF) from OUT to GP and GN keep the local loop through
-       them stable. ``benches/bufloop.sp`` probes the outer loop with Tian's
-       method at 0.05 V, 0.3 to 0.7 V by 50 mV and 1.75 V, at five corners
-       and three supplies, and ``benches/settle.sp`` looks for ringing at
-       rest and after a power-down release, which the probe cannot see. In
-       the sign-off run named in the README, the project's row
-       ``buffer_phase_margin`` (at least 55°) held at 60.4° or more and
-       ``buffer_settling`` (at most 1 mV) at 0.001 mV or less. Not yet covered after
+       and C3 and C4 (65 fF, each in series with about 660 kΩ to OUT since
+       the third review) from GP and GN to OUT keep the local loop through
+       them stable. ``benches/bufloop.sp`` probes the loop with Tian's method
+       at 0.05 V, 0.3 to 0.7 V by 50 mV and 1.75 V, at five corners and three
+       supplies, and ``benches/settle.sp`` looks for sustained oscillation at
+       rest and after a power-down release. In the sign-off run named in the
+       README, the project's row ``buffer_phase_margin`` (at least 55°) held
+       at 61.4° or more, ``buffer_gain_margin`` (at least 10 dB) at 12.73 dB
+       or more and ``buffer_settling`` (at most 1 mV) at 0.001 mV or less. Not yet covered after
        extraction (``modulator:spec:buffer_phase_margin``), nor for the V-to-I
        converter's two loops (``modulator:spec:phase_margin``,
        ``visal:bench:loop``).
@@ -321,6 +325,253 @@ replica, and finding 11 could not be run.
        40 µs after the ramp, and settles within 1 % in 56 to 76 µs. Still
        open: the ``startup`` row (``modulator:spec:startup``,
        ``visal:bench:startup``).
+
+Third review
+============
+
+The part *Third review* of *Design review of the first plan* ran the landed
+schematics at crossings outside the locked corners, with mismatch, with loops
+broken by a large inductor and capacitor, and with small steps. This table
+answers its findings 16, 17 and 21 to 23, which concern the buffer's local
+loop, the loop benches and the MiM array. Findings 18 to 20 and 24 to 26 (the
+copy amplifier's offset and the copy loop) and 27 (the comparator) are not
+answered yet. Their items stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 28 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - **The buffer's local loop is lightly damped.** At ss_cold, 1.62 V and
+       VIN = 0.7 V the buffer loop has 4.6 dB of gain margin, and a 5 mV step
+       rings at 3.6 MHz for about seven cycles. Held: before the fix,
+       ``signoff sim signoff/modulator.toml bufloop --schematic`` and
+       ``loop --schematic`` (2026-12-22) read 4.17 dB and 4.61 dB there, and
+       the step bench read 8.31 % overshoot at 0.7 V and nine cycles at
+       0.6 V.
+     - high
+     - R3 and R4 (six res_xhigh_po_0p69 segments of L = 35 µm, about
+       660 kΩ) in series with C3 and C4 on the OUT side, and C3 and C4
+       raised from 50 to 65 fF. Own rows ``buffer_gain_margin`` (bufloop)
+       and ``gain_margin`` (loop, the lower of both loops), at least 10 dB
+       at the five corners and three supplies. *Visal architecture, section
+       Buffer.*
+     - Items ``buffer_gain_margin/schematic`` and ``gain_margin/schematic``
+       in ``signoff run signoff/modulator.toml`` of 2026-12-22 at 15:49 (SIGNOFF OPEN): 12.73 dB at worst (ff_hot, 1.62 V, VIN 0.3 V), from 4.17 dB before and
+       11.87 dB at worst, on the copy loop (sf_cold_high, 1.98 V), with the buffer loop at 12.64 dB (ff_hot, 1.62 V, VIN 0.3 V), from 4.61 dB before. The step bench at every corner before and after (README,
+       section Class-AB buffer). Still open after extraction
+       (``modulator:spec:buffer_gain_margin``,
+       ``modulator:spec:gain_margin``).
+   * - 17
+     - **The loop benches read only the first crossing.** With C3 and C4 at
+       23 fF the buffer oscillates while the loop bench prints 68.1° and no
+       gain margin.
+     - high
+     - Both decks write T of each input as a table, and
+       ``python -m visal.loopbench`` reads every fall of |T| through unity
+       and every −180° crossing. The phase margin is the least over the
+       falls, the gain margin the least over the crossings below unity. An
+       input whose |T| rises back through unity, or passes −180° at or above
+       unity, has no margin, and the row fails.
+     - ``tests/test_buffer_benches.py`` and ``tests/test_vtoi_benches.py`` on
+       case netlists in ``tests/cases/buffer`` and ``tests/cases/vtoi``: a
+       loop that rises back through unity (``loop_rises_back_at_700mv``,
+       ``copy_loop_rises_back_at_1000mv``), a loop that passes −180° above
+       unity (``loop_conditionally_stable``,
+       ``buffer_loop_conditionally_stable``), gain margins of 9.9 and
+       10.1 dB either side of the row, unequal margins in both orders, and
+       missing or garbled tables.
+   * - 21
+     - **A MiM array can leave a unit unpaired.** Four groups of one unit
+       were drawn on a 3 by 3 grid with one unit alone in the top row, 0.89 %
+       ratio error at 12 µm units and 2.32 % at 5 µm.
+     - medium
+     - The grid search goes on to longer grids where no grid up to twice as
+       long as wide pairs every unit outside the centre row, and a list that
+       no grid pairs is refused with an error that names it.
+       ``mim_w5_l5_g1x1x1x1_d1`` is drawn in one row inside its dummy ring.
+     - ``mim_w5_l5_g1x1x1x1_d1`` in ``signoff/primitives.toml`` and in the
+       rows ``mim_ratio_error`` and ``mim_coupling``: ratio error 0 % and no
+       coupling (``signoff run signoff/primitives.toml`` of 2026-12-22,
+       SIGNOFF PASS). ``tests/test_mim.py`` checks the four-unit list, every
+       list of up to six groups of one to four units, and the refusal by
+       name.
+   * - 22
+     - **The kit's two ngspice libraries disagree on the resistor.** A unit
+       of two 170 µm segments is 1.073 MΩ in the combined library and
+       0.986 MΩ in the other.
+     - low
+     - The README names the combined library that sign-off simulates with
+       and gives both figures. The formula row will read R from the netlist
+       that sign-off simulates.
+     - README, section Sign-off. The formula row is not written yet
+       (``modulator:spec:formula_match``, ``visal:bench:formula``).
+   * - 23
+     - **Larger C3 and C4 cannot meet both margin rows.** 150 fF gave
+       10.7 dB and 57.9° at ss_cold but 6.8 dB at ff_hot and 55.5° at
+       fs_hot_high.
+     - high
+     - A resistor in series with each of C3 and C4, chosen over the
+       candidates below on both rows at the five corners and three supplies.
+     - As finding 16, and the offset row with 30 mismatch samples
+       (−8.82 to 9.01 mV at 3σ in the same run). With 30 mismatch samples
+       at 1.62 V the buffer loop keeps 11.38 dB and 62.1° at least at tt,
+       ss_cold and ff_hot (README, section Class-AB buffer).
+
+The candidates below were each run on both loop benches at the five corners
+and three supplies. Each cell gives the buffer loop's lowest phase margin and
+lowest gain margin over all of them, first on the buffer's own bench
+(``bufloop``), then inside the V-to-I converter (``loop``). The rows marked
+*study* come from runs of both decks on candidate netlists with a script
+that was not kept. The others are ``signoff sim signoff/modulator.toml
+bufloop loop --schematic`` on 2026-12-22. The resistor's length is its total
+over all segments, 3.15 kΩ/µm at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 20 20 18
+
+   * - R3, R4 and C3, C4
+     - Source
+     - bufloop
+     - loop, buffer loop
+     - Kept
+   * - none, 50 fF (as built)
+     - sign-off sim
+     - 60.4°, 4.17 dB
+     - 59.1°, 4.61 dB
+     - replaced
+   * - 276 µm, 75 fF (the review's start)
+     - study
+     - 62.1°, 12.6 dB
+     - 59.5°, 12.5 dB
+     - no
+   * - 276 µm, 60 fF
+     - study
+     - 61.4°, 12.7 dB
+     - 59.5°, 12.4 dB
+     - no
+   * - 276 µm, 90 fF
+     - study
+     - 61.8°, 11.9 dB
+     - 59.3°, 11.8 dB
+     - no
+   * - 276 µm on the GP and GN side, 75 fF
+     - study
+     - 61.8°, 11.2 dB
+     - 59.1°, 11.1 dB
+     - no
+   * - 330 µm, 75 fF
+     - study
+     - 62.3°, 12.0 dB
+     - 59.7°, 10.8 dB
+     - no
+   * - 230 µm, 60 fF
+     - study
+     - 61.3°, 12.6 dB
+     - 59.4°, 12.9 dB
+     - no
+   * - 220 µm, 75 fF
+     - study
+     - 61.9°, 12.1 dB
+     - 59.3°, 12.0 dB
+     - no
+   * - 250 µm, 55 fF
+     - study
+     - 61.1°, 11.9 dB
+     - 59.6°, 12.1 dB
+     - no
+   * - 250 µm (10 × 25 µm), 65 fF
+     - sign-off run
+     - 61.5°, 13.04 dB
+     - 59.39°, 12.96 dB
+     - reviewed, then shortened for area
+   * - 210 µm (6 × 35 µm), 75 fF
+     - sign-off sim
+     - 61.9°, 11.97 dB
+     - 59.24°, 11.89 dB
+     - no
+   * - 210 µm (6 × 35 µm), 65 fF
+     - sign-off sim
+     - 61.4°, 12.73 dB
+     - 59.26°, 12.64 dB
+     - built
+
+The 250 µm candidate was the one the reading below reviewed. The built
+version is 16 % shorter, so that R3 and R4 fit the area budget as one string
+(494 µm² a buffer against 500), which lies inside the reading's case of the
+resistor 20 % low.
+
+Reading of the compensation change
+----------------------------------
+
+One reader who had no part in the change read the specification, findings 16,
+17 and 23 and the change, and ran the benches and its own cases with ngspice
+at the locked corners and at crossings outside them, with sign-off's start-up
+file. It read the 250 µm candidate (ten segments of 25 µm a side, 65 fF), the
+only one that differs from the built version in the resistor's length. It
+reported three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 7 50
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - What was done
+   * - 1
+     - **static_error is not measured at fs_hot_high, 1.98 V.** The nodes of
+       the R4 string carry no current at DC, and ngspice settles on a false
+       solution there and stops on an overflow of the resistor's expression
+       (``signoff sim signoff/modulator.toml static --schematic``). The old
+       netlist runs clean in the same deck.
+     - high
+     - Every bench now clamps NC3, NC4 and the joins of R3 and R4 by name,
+       as it clamps the load's nodes. The same hazard showed at GC in the
+       copy bench of the 250 µm candidate (ff_hot, VIN = 1.2 V, GC near
+       −1e15 V, a nonlinearity of 71 %), so the converter's benches clamp GC
+       too. In the sign-off run of 15:49 the static error is measured at every corner and supply (1.42 mV at worst), and the copy bench's nonlinearity is 0.120 % at worst.
+   * - 2
+     - **About 31 fF at NC3 and NC4, or 33 fF at GP and GN, takes the gain
+       margin below 10 dB.** With capacitance added to VSS at 1.62 V the
+       buffer loop falls to 9.63 dB with 35 fF at NC3 and NC4 (ss_cold,
+       VIN = 0.7 V) and to 9.85 dB with 35 fF at GP and GN (ff_hot,
+       VIN = 0.3 V). One of twelve mismatch samples at ff_hot falls to
+       9.91 dB with 20 fF at GP and GN. The kit's MiM model is a bare
+       capacitor, so no schematic run sees the bottom plate's capacitance.
+     - medium
+     - Kept, and set as a budget for the buffer's layout, whose extracted
+       netlist the two gain-margin rows will judge. For the built 210 µm version, 10, 20 and 30 fF at GP and GN give 11.65, 10.74 and 9.96 dB at ff_hot, and the same at NC3 and NC4 give 12.50, 11.70 and 10.90 dB at ss_cold. The layout may add at most 10 fF to ground at each of these nodes (README, section Class-AB buffer, and ``visal:block:buffer:layout``).
+   * - 3
+     - **The damping resistor's temperature coefficient is not simulated.**
+       Two 25 µm segments simulate as 157.7 kΩ at −40, 27 and 125 °C. With the
+       kit's coefficients R3 and R4 are 1.17 to 1.19 times the simulated value
+       at the cold corners and 0.77 to 0.80 at the hot ones. The resistor alone
+       keeps the rows (12.59 dB at least), but with 30 fF at NC3 and NC4 the
+       gain margin falls to 9.04 dB at ss_cold and 8.96 dB at sf_cold_high.
+     - medium
+     - The hazard row ``visal:tool:res_xhigh_po_tc`` now names the damping
+       resistors, and the layout budget of fault 2 is set for the cold
+       corners.
+
+The reader found no fault in these parts. Over crossings of the five
+processes at −40 and 125 °C with resistors and capacitors both low and both
+high at 1.62 V, and of ff and fs at −40 °C and ss at 125 °C at 1.98 V, the
+buffer loop kept 12.34 dB and 63.6° at least. R3, R4, C3 and C4 at 0.8 and 1.2
+times their values kept 11.97 dB and 62.6° at least. The step bench showed no
+local ringing at any corner. Its largest overshoot was 6.02 % at fs_hot_high,
+1.62 V, VIN = 1.5 V, where the outer loop's phase margin is lowest, with at
+most one cycle above 10 % of the first. A large step from 0.3 to 1.5 V and back settled within 1 mV at most
+1.07 µs later than the old netlist, with up to 14 mV more undershoot on the
+fall. The peak ratio kept 12.87, the settling row 0.001 mV and the offset
+9.01 mV at 3σ. The resistors follow the kit's pin order with their bodies on
+VSS.
 
 Notes that close with little margin
 ===================================

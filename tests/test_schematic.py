@@ -13,7 +13,7 @@ SCHEMATIC = ROOT / "design" / "buffer" / "buffer.sch"
 SYMBOL = ROOT / "design" / "buffer" / "buffer.sym"
 CASES = ROOT / "tests" / "cases" / "schematic"
 SIZES = CASES / "trial_sizes.toml"
-V2 = CASES / "buffer_v2.spice"
+V3 = CASES / "buffer_v3.spice"
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "PD"]
 
 
@@ -24,7 +24,8 @@ def devices(path):
     for _, words in cell.lines:
         positional = [word for word in words if "=" not in word]
         params = {key.lower(): float(value) for key, value in (word.split("=", 1) for word in words if "=" in word)}
-        keys = ("w", "l", "nf") if "fet" in positional[-1] else ("w", "l")
+        model = positional[-1]
+        keys = ("w", "l", "nf") if "fet" in model else ("l",) if "res_" in model else ("w", "l")
         found[positional[0]] = (tuple(positional[1:-1]), positional[-1], tuple(params[key] for key in keys),
                                 params.get("m", 1.0))
     return cell.ports, found
@@ -56,11 +57,11 @@ def written(tmp_path_factory):
 
 
 def test_every_v2_device_is_drawn(written):
-    _, v2 = devices(V2)
+    _, v3 = devices(V3)
     _, drawn = devices(written)
-    print(f"{len(drawn)} drawn, {len(v2)} in the v2 netlist", flush=True)
-    assert sorted(drawn) == sorted(v2)
-    for name, (nets, model, size, multiplier) in v2.items():
+    print(f"{len(drawn)} drawn, {len(v3)} in the v3 netlist", flush=True)
+    assert sorted(drawn) == sorted(v3)
+    for name, (nets, model, size, multiplier) in v3.items():
         assert drawn[name][0] == nets, name
         assert drawn[name][2:] == (size, multiplier), name
         assert drawn[name][1] == model, name
@@ -76,7 +77,7 @@ def test_ports_in_the_symbol_order(written):
 
 def test_device_lines_hold_plain_numbers(written):
     lines = [line for line in written.read_text().splitlines() if line.startswith("X")]
-    assert len(lines) == 60
+    assert len(lines) == 72
     for line in lines:
         assert not re.search(r"[{}@?]|tcleval", line), line
         assert " m=1" in line, line
@@ -88,11 +89,13 @@ def test_sizes_follow_the_sizes_file(tmp_path):
                               SIZES.read_text(), flags=re.MULTILINE))
     output = tmp_path / "buffer.spice"
     netlist(SCHEMATIC, doubled, output)
-    _, v2 = devices(V2)
+    _, v3 = devices(V3)
     _, drawn = devices(output)
-    for name, (_, _, size, _) in v2.items():
+    widened = [name for name, (_, model, _, _) in v3.items() if "res_" not in model]
+    for name in widened:
+        size = v3[name][2]
         assert drawn[name][2] == (2 * size[0],) + size[1:], name
-    print(f"every W of {len(drawn)} devices doubled with the sizes file", flush=True)
+    print(f"every W of {len(widened)} devices doubled with the sizes file", flush=True)
 
 
 # Schematic and sizes file of each refused case, made in a folder, and the words of its message

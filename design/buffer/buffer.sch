@@ -296,10 +296,10 @@ N 1740 460 1920 460 {lab=VSS}
 N 1920 460 2100 460 {lab=VSS}
 N 2100 460 2280 460 {lab=VSS}
 N 2280 460 2460 460 {lab=VSS}
-N 2820 -400 2820 -360 {lab=GP}
-N 3000 -400 3000 -360 {lab=GN}
-N 2820 -490 2820 -460 {lab=OUT}
-N 3000 -490 3000 -460 {lab=OUT}
+N 2820 -400 2820 -360 {lab=NC3}
+N 3000 -400 3000 -360 {lab=NC4}
+N 2820 -490 2820 -460 {lab=GP}
+N 3000 -490 3000 -460 {lab=GN}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -680 0 0 {name=MP0A
 W="tcleval($buffer(MP0A,w))"
 L="tcleval($buffer(MP0A,l))"
@@ -876,7 +876,115 @@ L="tcleval($buffer(C4,l))"
 MF="tcleval($buffer(C4,mf))"
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 -490 0 0 {name=l190 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 3000 -490 0 0 {name=l191 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2820 -360 0 1 {name=l192 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 3000 -360 0 1 {name=l193 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 2820 -490 0 0 {name=l190 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 3000 -490 0 0 {name=l191 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 2820 -360 0 1 {name=l192 sig_type=std_logic lab=NC3}
+C {devices/lab_pin.sym} 3000 -360 0 1 {name=l193 sig_type=std_logic lab=NC4}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3200 -430 0 0 {name=R3A
+L="tcleval($buffer(R3A,l))"
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 3200 -460 0 1 {name=l194 sig_type=std_logic lab=NC3}
+C {devices/lab_pin.sym} 3200 -400 0 1 {name=l195 sig_type=std_logic lab=N3_1}
+C {devices/lab_pin.sym} 3180 -430 0 0 {name=l196 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3280 -430 0 0 {name=R3B
+L="tcleval($buffer(R3B,l))"
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 3280 -460 0 1 {name=l197 sig_type=std_logic lab=N3_1}
+C {devices/lab_pin.sym} 3280 -400 0 1 {name=l198 sig_type=std_logic lab=N3_2}
+C {devices/lab_pin.sym} 3260 -430 0 0 {name=l199 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3360 -430 0 0 {name=R3C
+L="tcleval($buffer(R3C,l))"
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 3360 -460 0 1 {name=l200 sig_type=std_logic lab=N3_2}
+C {devices/lab_pin.sym} 3360 -400 0 1 {name=l201 sig_type=std_logic lab=N3_3}
+C {devices/lab_pin.sym} 3340 -430 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3440 -430 0 0 {name=R3D
+L="tcleval($buffer(R3D,l))"
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 3440 -460 0 1 {name=l203 sig_type=std_logic lab=N3_3}
+C {devices/lab_pin.sym} 3440 -400 0 1 {name=l204 sig_type=std_logic lab=N3_4}
+C {devices/lab_pin.sym} 3420 -430 0 0 {name=l205 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3520 -430 0 0 {name=R3E
+L="tcleval($buffer(R3E,l))"
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 3520 -460 0 1 {name=l206 sig_type=std_logic lab=N3_4}
+C {devices/lab_pin.sym} 3520 -400 0 1 {name=l207 sig_type=std_logic lab=N3_5}
+C {devices/lab_pin.sym} 3500 -430 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3600 -430 0 0 {name=R3F
+L="tcleval($buffer(R3F,l))"
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 3600 -460 0 1 {name=l209 sig_type=std_logic lab=N3_5}
+C {devices/lab_pin.sym} 3600 -400 0 1 {name=l210 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 3580 -430 0 0 {name=l211 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3200 -230 0 0 {name=R4A
+L="tcleval($buffer(R4A,l))"
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 3200 -260 0 1 {name=l212 sig_type=std_logic lab=NC4}
+C {devices/lab_pin.sym} 3200 -200 0 1 {name=l213 sig_type=std_logic lab=N4_1}
+C {devices/lab_pin.sym} 3180 -230 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3280 -230 0 0 {name=R4B
+L="tcleval($buffer(R4B,l))"
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 3280 -260 0 1 {name=l215 sig_type=std_logic lab=N4_1}
+C {devices/lab_pin.sym} 3280 -200 0 1 {name=l216 sig_type=std_logic lab=N4_2}
+C {devices/lab_pin.sym} 3260 -230 0 0 {name=l217 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3360 -230 0 0 {name=R4C
+L="tcleval($buffer(R4C,l))"
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 3360 -260 0 1 {name=l218 sig_type=std_logic lab=N4_2}
+C {devices/lab_pin.sym} 3360 -200 0 1 {name=l219 sig_type=std_logic lab=N4_3}
+C {devices/lab_pin.sym} 3340 -230 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3440 -230 0 0 {name=R4D
+L="tcleval($buffer(R4D,l))"
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 3440 -260 0 1 {name=l221 sig_type=std_logic lab=N4_3}
+C {devices/lab_pin.sym} 3440 -200 0 1 {name=l222 sig_type=std_logic lab=N4_4}
+C {devices/lab_pin.sym} 3420 -230 0 0 {name=l223 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3520 -230 0 0 {name=R4E
+L="tcleval($buffer(R4E,l))"
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 3520 -260 0 1 {name=l224 sig_type=std_logic lab=N4_4}
+C {devices/lab_pin.sym} 3520 -200 0 1 {name=l225 sig_type=std_logic lab=N4_5}
+C {devices/lab_pin.sym} 3500 -230 0 0 {name=l226 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3600 -230 0 0 {name=R4F
+L="tcleval($buffer(R4F,l))"
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 3600 -260 0 1 {name=l227 sig_type=std_logic lab=N4_5}
+C {devices/lab_pin.sym} 3600 -200 0 1 {name=l228 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 3580 -230 0 0 {name=l229 sig_type=std_logic lab=VSS}

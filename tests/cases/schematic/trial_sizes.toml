@@ -1,4 +1,4 @@
-# Sizes of the v2 trial netlist buffer_v2.spice, in the form that the sizing script writes
+# Sizes of the v3 trial netlist buffer_v3.spice, in the form that the sizing script writes
 [MN1]
 model = "nfet_01v8_lvt"
 w = 10.0
@@ -297,3 +297,51 @@ l = 4.0
 model = "cap_mim_m3_1"
 w = 4.0
 l = 4.0
+
+[R3A]
+model = "res_xhigh_po_0p69"
+l = 20.0
+
+[R3B]
+model = "res_xhigh_po_0p69"
+l = 20.0
+
+[R3C]
+model = "res_xhigh_po_0p69"
+l = 20.0
+
+[R3D]
+model = "res_xhigh_po_0p69"
+l = 20.0
+
+[R3E]
+model = "res_xhigh_po_0p69"
+l = 20.0
+
+[R3F]
+model = "res_xhigh_po_0p69"
+l = 20.0
+
+[R4A]
+model = "res_xhigh_po_0p69"
+l = 20.0
+
+[R4B]
+model = "res_xhigh_po_0p69"
+l = 20.0
+
+[R4C]
+model = "res_xhigh_po_0p69"
+l = 20.0
+
+[R4D]
+model = "res_xhigh_po_0p69"
+l = 20.0
+
+[R4E]
+model = "res_xhigh_po_0p69"
+l = 20.0
+
+[R4F]
+model = "res_xhigh_po_0p69"
+l = 20.0

@@ -1,4 +1,4 @@
-* Class-AB buffer, v2 topology with trial sizes
+* Class-AB buffer, v3 topology (damped C3 and C4) with trial sizes
 .subckt buffer VDD VSS INP INN OUT IBIAS PD
 * input pairs
 XMN1 A2 INP TN VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=10 nf=1
@@ -66,6 +66,19 @@ XMPS4 GP PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1
 * Miller
 XC1 OUT A2 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 XC2 OUT B2 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
-XC3 OUT GP sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=1
-XC4 OUT GN sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=1
+XC3 GP NC3 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=1
+XC4 GN NC4 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=1
+* damping resistors, six segments each
+XR3A N3_1 NC3 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
+XR3B N3_2 N3_1 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
+XR3C N3_3 N3_2 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
+XR3D N3_4 N3_3 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
+XR3E N3_5 N3_4 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
+XR3F OUT N3_5 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
+XR4A N4_1 NC4 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
+XR4B N4_2 N4_1 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
+XR4C N4_3 N4_2 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
+XR4D N4_4 N4_3 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
+XR4E N4_5 N4_4 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
+XR4F OUT N4_5 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
 .ends

@@ -251,7 +251,9 @@ A cell's name gives its parameters, so `python -m visal CONFIG` can draw every c
 
 ## Class-AB buffer
 
-The buffer (`design/buffer/`) is the rail-to-rail unity-gain amplifier of the V-to-I converter. Complementary lvt input pairs (nfet_01v8_lvt MN1/MN2 and pfet_01v8_lvt MP1/MP2, 150 nA tails) fold into a cascoded summing stage. Its top sources (MP3A to MP4C) are fixed pfet_01v8 units on VBP, and its bottom sources (MN3A to MN4C) form an NMOS mirror whose diode is taken at D1, the drain of the cascodes MN5 and MP5. The output branch carries the floating class-AB pair (MPAB1/2 and MNAB1/2) between GP and GN, below cascode MP6 and above cascode MN6. Two translinear reference stacks (MPR1/MPR2 and MNR1/MNR2, 50 nA each) set the class-AB gate biases VBPAB and VBNAB, so the output devices MPO and MNO idle at 107 to 162 nA over the five corners without a load (124 nA at tt). The loop is compensated by indirect Miller compensation: C1 and C2 (cap_mim_m3_1, 0.8 pF each) run from OUT to A2 and B2, the sources of the output branch's cascodes, where the node impedance is low and no right-half-plane zero forms near the crossover. The path from OUT through C1 and C2, the cascodes and the output devices forms a local loop that oscillates at 3 to 6 MHz when OUT carries only the resistor string. Two small direct Miller capacitors, C3 (OUT to GP) and C4 (OUT to GN) of 50 fF each, keep that loop stable.
+The buffer (`design/buffer/`) is the rail-to-rail unity-gain amplifier of the V-to-I converter. Complementary lvt input pairs (nfet_01v8_lvt MN1/MN2 and pfet_01v8_lvt MP1/MP2, 150 nA tails) fold into a cascoded summing stage. Its top sources (MP3A to MP4C) are fixed pfet_01v8 units on VBP, and its bottom sources (MN3A to MN4C) form an NMOS mirror whose diode is taken at D1, the drain of the cascodes MN5 and MP5. The output branch carries the floating class-AB pair (MPAB1/2 and MNAB1/2) between GP and GN, below cascode MP6 and above cascode MN6. Two translinear reference stacks (MPR1/MPR2 and MNR1/MNR2, 50 nA each) set the class-AB gate biases VBPAB and VBNAB, so the output devices MPO and MNO idle at 107 to 162 nA over the five corners without a load (124 nA at tt). The loop is compensated by indirect Miller compensation: C1 and C2 (cap_mim_m3_1, 0.8 pF each) run from OUT to A2 and B2, the sources of the output branch's cascodes, where the node impedance is low and no right-half-plane zero forms near the crossover. The path from OUT through C1 and C2, the cascodes and the output devices forms a local loop that oscillates at 3 to 6 MHz when OUT carries only the resistor string. Two damped direct Miller branches keep that loop stable. C3 runs from GP and C4 from GN, 65 fF each (cap_mim_m3_1, 5.52 um square), and each reaches OUT through a resistor of about 660 kOhm, R3 and R4, six res_xhigh_po_0p69 segments of L = 35 um in series (R3A to R3F, R4A to R4F, bodies on VSS). The resistor lies on the OUT side, so its own capacitance loads OUT rather than GP or GN, and each capacitor's bottom plate faces its resistor (NC3, NC4). The resistor adds the damping that capacitance alone cannot. With plain 50 fF capacitors the local loop kept only 4.2 dB of gain margin at ss_cold and rang for nine cycles after a 5 mV step, and larger plain capacitors load GP and GN until the margin is lost at ff_hot instead.
+
+The layout is to draw R3 and R4 as one string of twelve segments with OUT at its middle tap, `rstring_l35_n12_d0_t6`, which the library draws in 12.14 by 40.71 um (494 um2, the area figure of `signoff run signoff/primitives.toml` on 2026-12-22 at 16:07, SIGNOFF PASS). The string has no dummies, because neither resistor is matched to anything. The plan's area budget gives 1,000 um2 to the four damping resistors of the two buffers, so the two strings take 988 um2 of it. A string of the 25 um segments that the study began with (20 segments, 500 um in all) would take 594 um2 a buffer, 188 um2 more than the budget for two. C3 and C4 grow from 4.82 to 5.52 um square, 15 um2 more plate for each buffer.
 
 Every bias comes from the 50 nA reference at IBIAS. Ratioed devices are repeated unit instances, never wider devices, because the kit's models are binned by width: a pfet_01v8 of W = 9 um carries 1.87 times the current of one of W = 3 um at equal bias, not 3. The schematic carries no `m=` on any device.
 
@@ -281,15 +283,38 @@ One stack lacks headroom in the present sizing. The output PMOS gate is 2 mV sho
 
 ### Sign-off figures
 
-The buffer has no layout yet, so sign-off judges its rows on the schematic netlist (items ROW/schematic). The figures below are from `signoff run signoff/modulator.toml` on 2026-12-22 at 02:03, which ended in SIGNOFF OPEN. They are the same as in the run of 00:19, before the V-to-I converter was added.
+The buffer has no layout yet, so sign-off judges its rows on the schematic netlist (items ROW/schematic). The figures below are from `signoff run signoff/modulator.toml` on 2026-12-22 at 15:49, with R3 and R4 in place, which ended in SIGNOFF OPEN.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
 | static_error | -3 to 3 mV | 1.42 mV | fs_hot_high at 1.62 V (input 0.05 V) |
 | offset_3sigma | -12 to 12 mV | -8.82 to 9.01 mV | tt, 30 samples |
-| buffer_phase_margin | at least 55 deg | 60.4 deg | fs_hot_high at 1.8 V, input 1.75 V |
+| buffer_phase_margin | at least 55 deg | 61.4 deg | fs_hot_high at 1.8 V, input 1.75 V |
+| buffer_gain_margin | at least 10 dB | 12.73 dB | ff_hot at 1.62 V, input 0.3 V |
 | buffer_settling | at most 1 mV | 0.001 mV | sf_cold_high at 1.8 V |
-| peak_ratio (stretch) | at least 10 | 14.9 | fs_hot_high |
+| peak_ratio (stretch) | at least 10 | 13.1 | ff_hot |
+
+The tables below give the buffer loop's lowest margins at each corner before and after R3 and R4 were added, beside the step bench at 1.62 V, where every corner's lowest gain margin lies. The margins are the worst over the three supplies on the buffer's own loop bench. Before the change they come from `signoff sim signoff/modulator.toml bufloop --schematic` on 2026-12-22 at 15:09 on the netlist with plain 50 fF capacitors, and after it from the sign-off run of 15:49. The step figures are from `signoff sim signoff/modulator.toml step --schematic --at vdd=1.62` on the same two netlists (15:14 and 16:01). The step is applied at the input of the lowest gain margin, and its overshoot is printed as 0 below 1% of the step.
+
+| Corner | Gain margin before | Gain margin after | Phase margin before | Phase margin after |
+|---|---|---|---|---|
+| tt | 6.28 dB (1.62 V, 0.7 V) | 14.56 dB (1.62 V, 0.65 V) | 65.4 deg (1.8 V, 1.75 V) | 66.0 deg (1.8 V, 1.75 V) |
+| ss_cold | 4.17 dB (1.62 V, 0.7 V) | 13.20 dB (1.62 V, 0.65 V) | 61.9 deg (1.8 V, 1.75 V) | 62.4 deg (1.8 V, 1.75 V) |
+| ff_hot | 8.52 dB (1.62 V, 0.7 V) | 12.73 dB (1.62 V, 0.3 V) | 64.9 deg (1.8 V, 1.75 V) | 65.7 deg (1.8 V, 1.75 V) |
+| fs_hot_high | 7.30 dB (1.62 V, 0.7 V) | 13.35 dB (1.62 V, 0.6 V) | 60.4 deg (1.8 V, 1.75 V) | 61.4 deg (1.8 V, 1.75 V) |
+| sf_cold_high | 6.48 dB (1.62 V, 0.65 V) | 14.63 dB (1.62 V, 0.05 V) | 64.6 deg (1.8 V, 1.75 V) | 65.1 deg (1.8 V, 1.75 V) |
+
+| Corner | Step before, at 0.7 V (0.65 V at sf_cold_high) | Step after, at the new worst input | Largest overshoot before | Largest overshoot after |
+|---|---|---|---|---|
+| tt | 2.09%, 4 cycles | 0, 0 cycles | 2.25% at 1.5 V | 2.32% at 1.5 V |
+| ss_cold | 8.31%, 9 cycles | 3.23%, 0 cycles | 8.31% at 0.7 V | 5.03% at 1.5 V |
+| ff_hot | 0, 0 cycles | 0, 0 cycles | 1.56% at 1.5 V | 2.02% at 1.5 V |
+| fs_hot_high | 3.66%, 1 cycle | 3.07%, 0 cycles | 5.46% at 1.5 V | 6.08% at 1.5 V |
+| sf_cold_high | 0, 3 cycles | 0, 0 cycles | 2.25% at 1.5 V | 2.33% at 1.5 V |
+
+The step bench agrees with the margins. Where the gain margin was 4 to 6 dB the step rang for three to nine cycles, and after the change no input at any corner rings for a cycle above 10% of the first. The largest overshoot now lies at 1.5 V, where the outer loop's phase margin is lowest, and it rose from 5.46 to 6.08% at fs_hot_high. At each corner's own supply (runs of 15:12 and 16:00) ss_cold fell from 8.31% and nine cycles to 5.03% and none, and no corner rings for a cycle. Over 30 mismatch samples at 1.62 V (`signoff sim signoff/modulator.toml bufloop --schematic --samples 30 --corner C --at vdd=1.62`, 2026-12-22) the buffer loop keeps at least 13.87 dB and 64.8 deg at tt, 12.64 dB and 62.1 deg at ss_cold, and 11.38 dB and 65.3 deg at ff_hot, where the worst sample lies 1.35 dB below the nominal figure.
+
+The damping holds only while the layout adds little capacitance to these nodes. Capacitance added to VSS at ff_hot, 1.62 V, takes the gain margin from 12.73 dB to 11.65, 10.74 and 9.96 dB with 10, 20 and 30 fF at GP and GN, and at ss_cold from 13.20 dB to 12.50, 11.70 and 10.90 dB with the same at NC3 and NC4 (runs of the bufloop deck with the capacitors added to a copy of the netlist, 2026-12-22). At the cold corners R3 and R4 are also 17 to 19% above their simulated value in silicon, because ngspice drops the resistor's temperature coefficients (`visal:tool:res_xhigh_po_tc`). The buffer's layout must therefore add no more than 10 fF to ground at each of GP, GN, NC3 and NC4, and the two gain-margin rows judge its extracted netlist.
 
 The quiescent current below is from `make sizes` on the same netlist. It is the buffer's VDD current in unity gain without a load, the worst of inputs at 0.2, 0.9 and 1.6 V (1.6 V only where it is under VDD - 50 mV). The 50 nA reference at IBIAS is not counted.
 
@@ -312,12 +337,13 @@ Each bench puts the buffer in unity gain with its load, the 2 MOhm string of fou
 | `benches/static.sp` | `error_mv` | worst signed VOUT - VIN over inputs from 0.05 V to VDD - 50 mV (at most 1.75 V) in 10 mV steps |
 | `benches/offset.sp` | `offset_mv` | VOUT - VIN of one mismatch sample at 0.2 V (PMOS pair alone), 0.9 V (both pairs) and 1.5 V (NMOS pair alone), the one of largest magnitude |
 | `benches/classab.sp` | `peak_ratio` | with 10 pF added, an input step from 0.4 to 1.4 V and back: the peak current of each output device over its current at rest, the smaller of the two |
-| `benches/bufloop.sp` | `pm_deg` | Tian's loop-gain probe between OUT and INN, lowest phase margin over inputs 0.05, 0.3 to 0.7 V by 50 mV and 1.75 V |
+| `benches/bufloop.sp` | `pm_deg`, `gm_db`, and for each input its phase margin, unity-gain frequency, gain margin and loop gain at 1 Hz | Tian's loop-gain probe between OUT and INN at inputs 0.05, 0.3 to 0.7 V by 50 mV and 1.75 V. The deck writes the loop gain T of each input as a table, and `python -m visal.loopbench bufloop` reads it |
 | `benches/settle.sp` | `ring_mv` | peak-to-peak of OUT over the last 10 us of a 40 us run from the operating point and of a 200 us run after PD is released, at 0.3, 0.9 and 1.5 V, with no capacitor on OUT |
+| `benches/step.sp` | `overshoot_pct`, `cycles`, and both for each input | a 5 mV step on INP at 2 us, at inputs 0.05, 0.3 to 0.7 V by 50 mV, 1.5 and 1.75 V. `python -m visal.stepbench` takes the final value as the mean of the last fifth of the 30 us run, and prints the overshoot past it (0 below 1% of the step) and the number of cycles whose swing exceeds 10% of the first. No row reads it |
 
-The loop-gain probe sees only the outer loop. A local loop inside the buffer can oscillate while the probe reads a good margin, so the project's row `buffer_settling` (at most 1 mV) judges the settling bench.
+The loop reader finds every fall of |T| through unity and every crossing of the phase through -180 deg, interpolated between the 50 points a decade of the AC run. The phase margin of an input is the least over its falls through unity, and its gain margin the least of -20 log|T| over the -180 deg crossings where |T| is below unity. An input whose |T| rises back through unity after a fall, or whose phase passes -180 deg where |T| is at or above unity, gets no margin, and the bench then prints no `pm_deg` or `gm_db`, so the row fails. An input where |T| stays below unity at every frequency is stable, has no phase margin and is counted in `uncrossed`. The local loop through C1 and C2 shows in T as a peak of |T| near the -180 deg crossing above the unity-gain frequency, so the gain-margin row `buffer_gain_margin` (at least 10 dB) judges it. The project's row `buffer_settling` (at most 1 mV) still judges a sustained oscillation, which a loop bench reads only in small signal.
 
-The output devices' currents cannot be read from an extracted netlist, so the class-AB bench senses them with replicas: kit devices of MPO's and MNO's sizes whose gates follow GP and GN and whose drains are held at OUT. Sign-off runs ngspice in HSPICE compatibility, where every operating point is solved afresh. The kit writes the res_xhigh_po body with a voltage coefficient that turns negative near 1 kV, and Newton can settle there, so every bench clamps the load's nodes with diodes that are off between -0.3 V and VDD + 0.3 V.
+The output devices' currents cannot be read from an extracted netlist, so the class-AB bench senses them with replicas: kit devices of MPO's and MNO's sizes whose gates follow GP and GN and whose drains are held at OUT. Sign-off runs ngspice in HSPICE compatibility, where every operating point is solved afresh. The kit writes the res_xhigh_po body with a voltage coefficient that turns negative near 1 kV, and Newton can settle there, so every bench clamps the load's nodes with diodes that are off between -0.3 V and VDD + 0.3 V. The nodes of R3 and R4 inside the buffer (NC3, NC4 and the joins N3_1 to N3_5 and N4_1 to N4_5) carry no current at DC, so they are clamped by name in the same way (`xdut.nc3`), and the buffer's layout must label them. Without these clamps the buffer's loop bench stopped at ss_cold and 1.98 V on an overflow of the resistor's expression, and with the longer resistors of the study's 250 um candidate the static bench stopped in the same way at fs_hot_high and 1.98 V.
 
 ## V-to-I converter
 
@@ -354,16 +380,18 @@ The copy amplifier (`design/copyamp/`, ports VDD, VSS, INP, INN, OUT, IBIAS and 
 
 ### Sign-off figures
 
-The copy figures below are from `signoff run signoff/modulator.toml` on 2026-12-22 at 02:03, which ended in SIGNOFF OPEN. The loop bench was changed after that run, and its figures are from `signoff sim signoff/modulator.toml loop --schematic` on 2026-12-22 at 03:00, on the same netlists.
+The figures below are from `signoff run signoff/modulator.toml` on 2026-12-22 at 15:49, with R3 and R4 in the buffer, which ended in SIGNOFF OPEN.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
-| phase_margin, buffer loop | at least 55 deg | 59.1 deg | fs_hot_high at 1.62 V, VIN 1.55 V |
+| phase_margin, buffer loop | at least 55 deg | 59.3 deg | fs_hot_high at 1.62 V, VIN 1.55 V |
 | phase_margin, copy loop | at least 55 deg | 78.2 deg | sf_cold_high at 1.98 V, VIN 1.6 V |
-| copy_error (own, tt) | at most 0.5% | 0.157% | tt, VIN 0.2 V |
+| gain_margin, buffer loop | at least 10 dB | 12.64 dB | ff_hot at 1.62 V, VIN 0.3 V |
+| gain_margin, copy loop | at least 10 dB | 11.87 dB | sf_cold_high at 1.98 V, VIN 1.6 V |
+| copy_error (own, tt) | at most 0.5% | 0.156% | tt, VIN 0.2 V |
 | copy_nonlinearity (own) | at most 0.5% | 0.120% | ss_cold |
 
-At 1.62 V and VIN = 1.6 V the buffer's output PMOS has about 20 mV across it. At ss_cold and fs_hot_high the buffer loop then stays below unity at every frequency, so it is stable and has no phase margin to judge there, and the bench reports that input as uncrossed. The converter's accuracy at that point is judged by the copy bench instead (-0.145% at ss_cold). The bench also prints the gain margin at the first -180 deg crossing. The copy loop keeps 11.8 dB or more, but the buffer loop has only 4.6 to 4.9 dB at ss_cold. No row reads the gain margin.
+Before R3 and R4 were added, the buffer loop inside the converter had 4.61 dB of gain margin at ss_cold, 1.62 V and VIN 0.7 V, and 59.1 deg of phase margin at fs_hot_high, 1.62 V and VIN 1.55 V (`signoff sim signoff/modulator.toml loop --schematic`, 2026-12-22 at 15:10). The copy loop is unchanged. At 1.62 V and VIN = 1.6 V the buffer's output PMOS has about 20 mV across it. At ss_cold and fs_hot_high the buffer loop then stays below unity at every frequency, so it is stable and has no phase margin to judge there, and the bench counts that input as uncrossed. The converter's accuracy at that point is judged by the copy bench instead (-0.145% at ss_cold).
 
 The copy error at both ends of the range, with IOUT held at 0.6 V, is given below (the copy bench of the same run). Only tt is judged; the other corners are printed for the datasheet. At 0.2 V most of the error is the copy amplifier's systematic offset, which holds RCT 0.18 mV above VM at tt and 0.55 mV above it at fs_hot_high, where VM is 0.1 V. The buffer adds 0.1% or less.
 
@@ -373,7 +401,7 @@ The copy error at both ends of the range, with IOUT held at 0.6 V, is given belo
 | ss_cold | -0.186% | -0.145% | 109.5 nA | 876 nA | 0.120% |
 | ff_hot | 0.250% | -0.004% | 81.3 nA | 649 nA | 0.017% |
 | fs_hot_high | 0.640% | 0.024% | 110.4 nA | 878 nA | 0.033% |
-| sf_cold_high | 0.137% | 0.010% | 81.2 nA | 649 nA | 0.010% |
+| sf_cold_high | 0.136% | 0.010% | 81.2 nA | 649 nA | 0.010% |
 
 The converter's supply current without the currents proportional to VIN/R (the string, RC and IOUT) is 1.037 uA at tt, against a budget of 1.35 uA (buffer 1.0, copy amplifier 0.3 and cascode bias 0.05 uA). It is printed by the copy bench as `iq_ua`, and lies between 0.975 and 1.087 uA over the five corners. The references at IBUF and IAMP come from the bench's own rail and are not counted.
 
@@ -397,11 +425,11 @@ Each bench feeds 50 nA into IBUF and IAMP from a rail of its own and draws 50 nA
 
 | Bench | Figures | What it measures |
 |---|---|---|
-| `benches/loop.sp` | `pm_deg`, and for each loop `pm_buf_deg`/`pm_copy_deg`, where it fell, its unity-gain frequency, its lowest gain margin (`gm_buf_db`/`gm_copy_db`) and the number of inputs where it stayed below unity (`uncrossed_buf`/`uncrossed_copy`) | Tian's probe between BOUT and BINN, then between RCT and CFB, at VIN from 0.2 to 1.6 V by 50 mV, IOUT at 0.8 V. The margin is read at the first fall of the loop gain through unity. An input where the loop stays below unity at every frequency is stable and gives no margin. No `pm_deg` is printed when a loop crosses unity at no input, or stays above unity up to 1 GHz at some input |
+| `benches/loop.sp` | `pm_deg` and `gm_db`, the lower of both loops, and for each loop `pm_buf_deg`/`pm_copy_deg`, `gm_buf_db`/`gm_copy_db`, where each fell, its unity-gain frequency, the number of inputs where it stayed below unity (`uncrossed_buf`/`uncrossed_copy`), and for each input its margins and loop gain at 1 Hz | Tian's probe between BOUT and BINN, then between RCT and CFB, at VIN from 0.2 to 1.6 V by 50 mV, IOUT at 0.8 V. `python -m visal.loopbench loop` reads the tables by the rules of the buffer's loop bench. No `pm_deg` is printed when a loop crosses unity at no input, and neither figure is printed when any input has no margin |
 | `benches/copy.sp` | `error_pct`, `nonlinearity_pct`, `iq_ua`, and IOUT and the error at 0.2 and 1.6 V | VIN from 0.2 to 1.6 V by 50 mV with IOUT held at 0.6 and at 1.0 V; it writes two tables, and `python -m visal.copybench` computes the figures, with RA, RB and RC each read as V/I of its unit |
 | `benches/ramp.sp` | `peak_ratio`, `settle_us` | the start-up study above |
 
-The inputs are stepped over the whole range because both pairs of the copy amplifier conduct near VIN = 1 V, where neither end of the range shows the copy loop's worst margin. As in the buffer's benches, diode clamps keep the resistor nodes between -0.3 V and VDD + 0.3 V. The inner nodes RAM, VM, RBM and RCM are reached by their names in the cell (`xdut.vm`), so the layout must label them. The benches also start each operating point with gmin stepping (`.options noopiter`), because a plain Newton start can drive the resistor nodes far enough to overflow the kit's resistor expression, which ngspice reports as an error.
+The inputs are stepped over the whole range because both pairs of the copy amplifier conduct near VIN = 1 V, where neither end of the range shows the copy loop's worst margin. As in the buffer's benches, diode clamps keep the resistor nodes between -0.3 V and VDD + 0.3 V. The inner nodes RAM, VM, RBM, RCM and GC, and the buffer's damping nodes (`xdut.xbuf.nc3`), are reached by their names in the cell (`xdut.vm`), so the layouts must label them. GC, between RZ and MC, carries no current at DC. Before it was clamped, the copy bench at ff_hot settled on a false solution with GC near -1e15 V at one input (VIN = 1.2 V, IOUT at 0.6 V), and printed a nonlinearity of 71%. The benches also start each operating point with gmin stepping (`.options noopiter`), because a plain Newton start can drive the resistor nodes far enough to overflow the kit's resistor expression, which ngspice reports as an error.
 
 ## Sign-off
 
@@ -409,13 +437,15 @@ The inputs are stepped over the whole range because both pairs of the copy ampli
 |---|---|---|
 | `signoff/primitives.toml` | The device cells and every primitive, each at its smallest accepted size and over a grid of larger ones: DRC, LVS, extraction, a bench on two pairs at the modulator's five corners, the MiM ratio bench at tt, and two faults that the geometry checker must catch | `SIGNOFF PASS` |
 | `signoff/rings.toml` | Guard rings around empty boxes: DRC and extraction only (`--only drc,pex`), because they hold no device | `SIGNOFF PARTIAL` |
-| `signoff/modulator.toml` | The modulator's specification (`signoff/modulator.limits.toml`, a copy of the locked file), with the buffer's and the V-to-I converter's rows judged on their schematics and the project's own rows `buffer_phase_margin`, `buffer_settling`, `copy_error`, `copy_nonlinearity` and `startup` | `SIGNOFF OPEN` |
+| `signoff/modulator.toml` | The modulator's specification (`signoff/modulator.limits.toml`, a copy of the locked file), with the buffer's and the V-to-I converter's rows judged on their schematics and the project's own rows `buffer_phase_margin`, `buffer_gain_margin`, `gain_margin`, `buffer_settling`, `copy_error`, `copy_nonlinearity` and `startup` | `SIGNOFF OPEN` |
+
+Sign-off simulates with the kit's combined ngspice library (`libs.tech/combined/sky130.lib.spice` under the sky130A kit), and so do the project's tests and `make lut`. The kit's other ngspice library (`libs.tech/ngspice/sky130.lib.spice`) does not give the same resistor. A res_xhigh_po_0p69 unit of two 170 um segments in series is 1.073 MOhm at tt in the combined library and 0.986 MOhm in the other, 8.7% apart (an operating point of each at 0.5 V, ngspice 45). Take every resistor figure in this guide as the combined library's. The formula row will read R from the netlist that sign-off simulates, never from a nominal sheet resistance.
 
 The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halves alike and report the difference of their drain currents on the extracted netlist with wire resistance. This systematic mismatch is held to the limit that `signoff/primitives.toml` sets. It comes from the straps alone, because the bench runs without device mismatch.
 
 `signoff/primitives.toml` also plants two faults, each a patch under `tests/faults/` applied to a copy of the project. `pair_dummy_deleted` cuts the left dummy's gate out of every interdigitated pair's layout, and `guard_ring_segment_deleted` leaves the tap and li off the right side of every ring that `tap_ring` draws. After `make cells` in the copy, `make check-geometry` must fail and print `missing dummy` or `open ring`. In the sign-off run of 2026-12-21 (`signoff run signoff/primitives.toml`, SIGNOFF PASS) both were caught, in 14 s together.
 
-`signoff/modulator.toml` holds five rows of the project's own. `buffer_phase_margin` (at least 55 deg) judges the buffer's own loop with its plain resistor load, and `buffer_settling` (at most 1 mV) judges its ringing. `copy_error` (at most 0.5%, at tt) and `copy_nonlinearity` (at most 0.5%, at every corner) judge the V-to-I converter's current copy. `startup` (1%) ramps VDD from zero, then asserts and releases PD, because a beta multiplier can rest at zero current. Its bench is not written yet, so that row is open.
+`signoff/modulator.toml` holds seven rows of the project's own. `buffer_phase_margin` (at least 55 deg) and `buffer_gain_margin` (at least 10 dB) judge the buffer's own loop with its plain resistor load, and `buffer_settling` (at most 1 mV) judges a sustained oscillation. `gain_margin` (at least 10 dB) takes the lower of the V-to-I converter's two loops, beside the specification's phase_margin row. Both gain-margin rows run at the five corners and three supplies. `copy_error` (at most 0.5%, at tt) and `copy_nonlinearity` (at most 0.5%, at every corner) judge the V-to-I converter's current copy. `startup` (1%) ramps VDD from zero, then asserts and releases PD, because a beta multiplier can rest at zero current. Its bench is not written yet, so that row is open.
 
 `signoff/pending` holds every row, cell, primitive, view, study and fault of the plan that is not met or not built yet, each with its reason. Rows keyed `modulator:...` are read by sign-off, and rows keyed `visal:...` are the project's own. `doc/design_review.rst` answers each finding of the design review and names what covers it. Two findings of its second part were shown on single devices by `make review-cases` (decks in `benches/review`, figures read by `scripts/review_cases.py`).
 
