@@ -335,7 +335,10 @@ broken by a large inductor and capacitor, and with small steps. This table
 answers its findings 16, 17 and 21 to 23, which concern the buffer's local
 loop, the loop benches and the MiM array. Findings 18 to 20 and 24 to 26 (the
 copy amplifier's offset and the copy loop) and 27 (the comparator) are not
-answered yet. Their items stay open in ``signoff/pending``.
+answered yet. Their items stay open in ``signoff/pending``
+(``visal:unmet:copy_offset_3sigma``, ``visal:unmet:copy_nonlinearity_mismatch``,
+``visal:unmet:copy_rows_one_supply``, ``visal:unmet:copy_loop_rct_join`` and
+``visal:bench:comparator_residual``).
 
 .. list-table::
    :header-rows: 1
@@ -490,7 +493,7 @@ over all segments, 3.15 kΩ/µm at tt.
      - sign-off run
      - 61.5°, 13.04 dB
      - 59.39°, 12.96 dB
-     - reviewed, then shortened for area
+     - read by the first reading below, then shortened for area
    * - 210 µm (6 × 35 µm), 75 fF
      - sign-off sim
      - 61.9°, 11.97 dB
@@ -510,12 +513,12 @@ resistor 20 % low.
 Reading of the compensation change
 ----------------------------------
 
-One reader who had no part in the change read the specification, findings 16,
-17 and 23 and the change, and ran the benches and its own cases with ngspice
-at the locked corners and at crossings outside them, with sign-off's start-up
-file. It read the 250 µm candidate (ten segments of 25 µm a side, 65 fF), the
-only one that differs from the built version in the resistor's length. It
-reported three faults.
+One reader who had no part in the change read the specification, the plan,
+findings 16 and 17 of the third review and the change. It ran the benches and
+its own cases with ngspice at the locked corners and at crossings outside them,
+its fault figures with sign-off's start-up file. It read the 250 µm candidate
+(ten segments of 25 µm a side, 65 fF), which differs from the built version
+only in the resistor's length. It reported three faults.
 
 .. list-table::
    :header-rows: 1

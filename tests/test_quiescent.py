@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
+from clamps import floating_nets
 from visal import quiescent
+from visal.check.netlist import read_subcircuits
 from visal.quiescent import QuiescentError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,6 +94,12 @@ def test_buffer_passes_the_model_check_at_every_corner():
     assert sorted(rows) == ["ff_hot", "fs_hot_high", "sf_cold_high", "ss_cold", "tt"]
 
 
+def clamped(netlist):
+    """The converter's nets that carry no current at DC, and VM."""
+    subcircuits = read_subcircuits(netlist)
+    return ["xdut.vm"] + floating_nets(subcircuits["vtoi"], subcircuits)
+
+
 def vtoi_deck(netlist, process, vdd, temp):
     """An operating point of the V-to-I converter at VIN = 0.2 and 1.6 V, loops joined, IOUT into 0.8 V."""
     return "\n".join([
@@ -109,7 +117,7 @@ def vtoi_deck(netlist, process, vdd, temp):
         "icasc icasc 0 50n",
         "xdut vdd 0 vin iout pd ibuf iamp icasc bout bout rct rct 0 0 vtoi",
         ".model dclamp d is=1e-20",
-        *[f"dlow{k} 0 xdut.{net} dclamp\ndhigh{k} xdut.{net} vdd dclamp" for k, net in enumerate(["ram", "vm", "rbm", "rcm"])],
+        *[f"dlow{k} 0 {net} dclamp\ndhigh{k} {net} vdd dclamp" for k, net in enumerate(clamped(netlist))],
         ".options noopiter",
         ".control",
         "set num_threads=1",

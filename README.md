@@ -294,7 +294,7 @@ The buffer has no layout yet, so sign-off judges its rows on the schematic netli
 | buffer_settling | at most 1 mV | 0.001 mV | sf_cold_high at 1.8 V |
 | peak_ratio (stretch) | at least 10 | 13.1 | ff_hot |
 
-The tables below give the buffer loop's lowest margins at each corner before and after R3 and R4 were added, beside the step bench at 1.62 V, where every corner's lowest gain margin lies. The margins are the worst over the three supplies on the buffer's own loop bench. Before the change they come from `signoff sim signoff/modulator.toml bufloop --schematic` on 2026-12-22 at 15:09 on the netlist with plain 50 fF capacitors, and after it from the sign-off run of 15:49. The step figures are from `signoff sim signoff/modulator.toml step --schematic --at vdd=1.62` on the same two netlists (15:14 and 16:01). The step is applied at the input of the lowest gain margin, and its overshoot is printed as 0 below 1% of the step.
+The tables below give the buffer loop's lowest margins at each corner before and after R3 and R4 were added, beside the step bench at 1.62 V, where every corner's lowest gain margin lies. The margins are the worst over the three supplies on the buffer's own loop bench. Before the change they come from `signoff sim signoff/modulator.toml bufloop --schematic` on 2026-12-22 at 15:09 on the netlist with plain 50 fF capacitors, and after it from the sign-off run of 15:49. The step figures are from `signoff sim signoff/modulator.toml step --schematic --at vdd=1.62` on the same two netlists (15:14 and 16:01). The step columns give the bench's figures at the input of the lowest gain margin, and the overshoot is printed as 0 below 1% of the step.
 
 | Corner | Gain margin before | Gain margin after | Phase margin before | Phase margin after |
 |---|---|---|---|---|
@@ -312,7 +312,7 @@ The tables below give the buffer loop's lowest margins at each corner before and
 | fs_hot_high | 3.66%, 1 cycle | 3.07%, 0 cycles | 5.46% at 1.5 V | 6.08% at 1.5 V |
 | sf_cold_high | 0, 3 cycles | 0, 0 cycles | 2.25% at 1.5 V | 2.33% at 1.5 V |
 
-The step bench agrees with the margins. Where the gain margin was 4 to 6 dB the step rang for three to nine cycles, and after the change no input at any corner rings for a cycle above 10% of the first. The largest overshoot now lies at 1.5 V, where the outer loop's phase margin is lowest, and it rose from 5.46 to 6.08% at fs_hot_high. At each corner's own supply (runs of 15:12 and 16:00) ss_cold fell from 8.31% and nine cycles to 5.03% and none, and no corner rings for a cycle. Over 30 mismatch samples at 1.62 V (`signoff sim signoff/modulator.toml bufloop --schematic --samples 30 --corner C --at vdd=1.62`, 2026-12-22) the buffer loop keeps at least 13.87 dB and 64.8 deg at tt, 12.64 dB and 62.1 deg at ss_cold, and 11.38 dB and 65.3 deg at ff_hot, where the worst sample lies 1.35 dB below the nominal figure.
+The step bench agrees with the margins. Where the gain margin was 4.2 to 6.5 dB the step rang for three to nine cycles, and after the change no input at any corner rings for a cycle above 10% of the first. The largest overshoot now lies at 1.5 V, where the outer loop's phase margin is lowest, and it rose from 5.46 to 6.08% at fs_hot_high. At each corner's own supply (runs of 15:12 and 16:00) ss_cold fell from 8.31% and nine cycles to 5.03% and none, and no corner rings for a cycle. Over 30 mismatch samples at 1.62 V (`signoff sim signoff/modulator.toml bufloop --schematic --samples 30 --corner C --at vdd=1.62`, 2026-12-22) the buffer loop keeps at least 13.87 dB and 64.8 deg at tt, 12.64 dB and 62.1 deg at ss_cold, and 11.38 dB and 65.3 deg at ff_hot, where the worst sample lies 1.35 dB below the nominal figure.
 
 The damping holds only while the layout adds little capacitance to these nodes. Capacitance added to VSS at ff_hot, 1.62 V, takes the gain margin from 12.73 dB to 11.65, 10.74 and 9.96 dB with 10, 20 and 30 fF at GP and GN, and at ss_cold from 13.20 dB to 12.50, 11.70 and 10.90 dB with the same at NC3 and NC4 (runs of the bufloop deck with the capacitors added to a copy of the netlist, 2026-12-22). At the cold corners R3 and R4 are also 17 to 19% above their simulated value in silicon, because ngspice drops the resistor's temperature coefficients (`visal:tool:res_xhigh_po_tc`). The buffer's layout must therefore add no more than 10 fF to ground at each of GP, GN, NC3 and NC4, and the two gain-margin rows judge its extracted netlist.
 
