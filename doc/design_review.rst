@@ -22,7 +22,7 @@ rows that ``signoff run signoff/modulator.toml`` judges; rows keyed
 ``visal:...`` are the project's own. The section *Third review* answers
 findings 16, 17 and 21 to 23 of the third part, *Third review: stability and
 mismatch of the V-to-I converter, and the comparator's rows*, and holds the
-reading of the buffer's compensation change. The section *Reviews of the
+two readings of the buffer's compensation change. The section *Reviews of the
 buffer's topology* at the end holds the two readings of the buffer made before
 it was signed off on its schematic.
 
@@ -505,13 +505,12 @@ over all segments, 3.15 kΩ/µm at tt.
      - 59.26°, 12.64 dB
      - built
 
-The 250 µm candidate was the one the reading below reviewed. The built
-version is 16 % shorter, so that R3 and R4 fit the area budget as one string
-(494 µm² a buffer against 500), which lies inside the reading's case of the
-resistor 20 % low.
+The first reading below read the 250 µm candidate. The built version is 16 %
+shorter, so that R3 and R4 fit the area budget as one string (494 µm² a
+buffer against 500). A second reading then read the built version.
 
-Reading of the compensation change
-----------------------------------
+First reading (250 µm candidate)
+--------------------------------
 
 One reader who had no part in the change read the specification, the plan,
 findings 16 and 17 of the third review and the change. It ran the benches and
@@ -575,6 +574,54 @@ most one cycle above 10 % of the first. A large step from 0.3 to 1.5 V and back 
 fall. The peak ratio kept 12.87, the settling row 0.001 mV and the offset
 9.01 mV at 3σ. The resistors follow the kit's pin order with their bodies on
 VSS.
+
+Second reading (built version)
+------------------------------
+
+A second reader who had no part in the change read the built version (six
+segments of 35 µm a side, 65 fF) with the first reading's faults, the layout
+budget of 10 fF and the project's figures. It ran ``signoff run
+signoff/modulator.toml`` (100 simulations), the step and ramp benches at every
+corner and supply, and its own cases with sign-off's start-up file, and could
+show no fault.
+
+The three faults of the first reading stand as follows on the built version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 45 52
+
+   * - No.
+     - First reading's fault
+     - Built version
+   * - 1
+     - False DC solution on the damping nodes
+     - No run of the sign-off run, the step bench or the ramp bench logs an
+       error, and every row has its 15 points. A 1 MΩ resistor from
+       ``xdut.xbuf.nc3`` to ground pulled NC3 to 0.12 V, so the clamps reach
+       the nodes they name.
+   * - 2
+     - About 30 fF of layout capacitance takes the gain margin below 10 dB
+     - With 10 fF at each of GP, GN, NC3 and NC4, R3 and R4 scaled by the
+       kit's temperature coefficients (1.16 at ss_cold, 0.77 at ff_hot) and
+       the worst of 30 mismatch samples, the buffer loop keeps 10.06 dB on
+       the loop bench (ff_hot, 1.62 V, VIN 0.3 V, sample 4) and 10.12 dB on
+       its own bench. The budget holds, with 0.06 dB to spare. GP and GN bind,
+       and NC3 and NC4 barely count at ff_hot.
+   * - 3
+     - The resistor's temperature coefficient is not simulated
+     - Still so (``visal:tool:res_xhigh_po_tc``). One 35 µm segment
+       simulates as 93.85 kΩ at −40, 27 and 125 °C. It breaks no row within
+       the budget of fault 2.
+
+The reader also reproduced the project's figures (12.73 dB and 61.4° on the
+buffer's bench, 12.64 dB and 59.3° on the converter's buffer loop, 11.87 dB on
+the copy loop, the capacitance sweep and the 30 mismatch samples at ff_hot) to
+the printed digits. Over 40 crossings of the five processes at −40 and 125 °C
+with every pairing of resistor and capacitor corners at 1.62 V, the buffer
+loop kept 12.10 dB and 61.9°. One mismatch sample at ss_cold (sample 8) gives
+the buffer loop 56.9° inside the converter at VIN = 1.55 V without any added
+capacitance. No row samples the phase margin with mismatch.
 
 Notes that close with little margin
 ===================================

@@ -314,7 +314,7 @@ The tables below give the buffer loop's lowest margins at each corner before and
 
 The step bench agrees with the margins. Where the gain margin was 4.2 to 6.5 dB the step rang for three to nine cycles, and after the change no input at any corner rings for a cycle above 10% of the first. The largest overshoot now lies at 1.5 V, where the outer loop's phase margin is lowest, and it rose from 5.46 to 6.08% at fs_hot_high. At each corner's own supply (runs of 15:12 and 16:00) ss_cold fell from 8.31% and nine cycles to 5.03% and none, and no corner rings for a cycle. Over 30 mismatch samples at 1.62 V (`signoff sim signoff/modulator.toml bufloop --schematic --samples 30 --corner C --at vdd=1.62`, 2026-12-22) the buffer loop keeps at least 13.87 dB and 64.8 deg at tt, 12.64 dB and 62.1 deg at ss_cold, and 11.38 dB and 65.3 deg at ff_hot, where the worst sample lies 1.35 dB below the nominal figure.
 
-The damping holds only while the layout adds little capacitance to these nodes. Capacitance added to VSS at ff_hot, 1.62 V, takes the gain margin from 12.73 dB to 11.65, 10.74 and 9.96 dB with 10, 20 and 30 fF at GP and GN, and at ss_cold from 13.20 dB to 12.50, 11.70 and 10.90 dB with the same at NC3 and NC4 (runs of the bufloop deck with the capacitors added to a copy of the netlist, 2026-12-22). At the cold corners R3 and R4 are also 17 to 19% above their simulated value in silicon, because ngspice drops the resistor's temperature coefficients (`visal:tool:res_xhigh_po_tc`). The buffer's layout must therefore add no more than 10 fF to ground at each of GP, GN, NC3 and NC4, and the two gain-margin rows judge its extracted netlist.
+The damping holds only while the layout adds little capacitance to these nodes. Capacitance added to VSS at ff_hot, 1.62 V, takes the gain margin from 12.73 dB to 11.65, 10.74 and 9.96 dB with 10, 20 and 30 fF at GP and GN, and at ss_cold from 13.20 dB to 12.50, 11.70 and 10.90 dB with the same at NC3 and NC4 (runs of the bufloop deck with the capacitors added to a copy of the netlist, 2026-12-22). At the cold corners R3 and R4 are also 17 to 19% above their simulated value in silicon, because ngspice drops the resistor's temperature coefficients (`visal:tool:res_xhigh_po_tc`). The buffer's layout must therefore add no more than 10 fF to ground at each of GP, GN, NC3 and NC4, and the two gain-margin rows judge its extracted netlist. With 10 fF at all four, R3 and R4 scaled by the kit's temperature coefficients and the worst of 30 mismatch samples, the buffer loop keeps 10.06 dB at ff_hot, 1.62 V, inside the converter (second reading in `doc/design_review.rst`), so the budget has almost nothing to spare.
 
 The quiescent current below is from `make sizes` on the same netlist. It is the buffer's VDD current in unity gain without a load, the worst of inputs at 0.2, 0.9 and 1.6 V (1.6 V only where it is under VDD - 50 mV). The 50 nA reference at IBIAS is not counted.
 
