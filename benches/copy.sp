@@ -18,8 +18,11 @@ Vrc rcb 0 0
 
 * Diode clamps on the resistor nodes, off between -0.3 V and VDD + 0.3 V. Without them Newton can settle
 * on a false solution with these nodes near 1 kV, where the kit's voltage coefficient makes the body
-* negative. The inner nodes of the string and of RC are reached by their names in the cell.
-.model dclamp d is=1e-20
+* negative. The inner nodes of the string and of RC are reached by their names in the cell. The saturation
+* current is large enough that a clamp holds its node within a few hundred mV of its rail: with 1e-20 A the
+* sweep of one mismatch sample at ff_hot settled at VIN = 0.4 V with BOUT at 3.17 V and VM at -0.96 V.
+* Inside the range each clamp is reverse biased and leaks no more than its saturation current.
+.model dclamp d is=1e-14
 Vclamphigh clamphigh 0 {vdd + 0.3}
 Vclamplow clamplow 0 -0.3
 Dhigh1 bout clamphigh dclamp

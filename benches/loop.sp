@@ -61,6 +61,10 @@ Dlow_n4_5 clamplow xdut.xbuf.n4_5 dclamp
 * the kit's resistor expression, which ngspice reports as an error
 .options noopiter
 
+* The modulator joins RCT and CFB outside the converter's layout, so no extraction of the converter holds
+* that net; 100 fF stands for it until the modulator's layout gives its extracted capacitance
+Cjoin rct 0 100f
+
 * Probes: a voltage source from each loop's output pin (+) to its input pin, and a current source into the
 * output pin. The loop not under test keeps both at zero, so its pins stay joined.
 Vprobebuf bout binn dc 0 ac 0

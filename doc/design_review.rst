@@ -333,12 +333,10 @@ The part *Third review* of *Design review of the first plan* ran the landed
 schematics at crossings outside the locked corners, with mismatch, with loops
 broken by a large inductor and capacitor, and with small steps. This table
 answers its findings 16, 17 and 21 to 23, which concern the buffer's local
-loop, the loop benches and the MiM array. Findings 18 to 20 and 24 to 26 (the
-copy amplifier's offset and the copy loop) and 27 (the comparator) are not
-answered yet. Their items stay open in ``signoff/pending``
-(``visal:unmet:copy_offset_3sigma``, ``visal:unmet:copy_nonlinearity_mismatch``,
-``visal:unmet:copy_rows_one_supply``, ``visal:unmet:copy_loop_rct_join`` and
-``visal:bench:comparator_residual``).
+loop, the loop benches and the MiM array. The section *Third review: the copy
+amplifier* answers findings 18 to 20 and 24 to 26. Finding 27 (the comparator)
+is not answered yet, and its item stays open in ``signoff/pending``
+(``visal:bench:comparator_residual``).
 
 .. list-table::
    :header-rows: 1
@@ -622,6 +620,242 @@ with every pairing of resistor and capacitor corners at 1.62 V, the buffer
 loop kept 12.10 dB and 61.9°. One mismatch sample at ss_cold (sample 8) gives
 the buffer loop 56.9° inside the converter at VIN = 1.55 V without any added
 capacitance. No row samples the phase margin with mismatch.
+
+Third review: the copy amplifier
+================================
+
+This table answers findings 18 to 20 and 24 to 26 of the part *Third review*
+of *Design review of the first plan*, which concern the copy amplifier's
+offset, the copy's nonlinearity under mismatch, the supplies of the copy rows
+and the copy loop's load at RCT. The figures after the fix are from
+``signoff run signoff/modulator.toml`` of 2026-12-22 at 21:10, and the README's
+section V-to-I converter gives them in full. That run ended in SIGNOFF FAIL
+because one mismatch sample of the copy bench gave no value, so
+``copy_nonlinearity_mismatch`` is taken from a rerun of the bench with
+stronger clamps (README, section V-to-I converter).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 28 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - **The copy amplifier's offset counts twice and nothing judged it.**
+       With 30 samples at tt the copy error at VIN = 0.2 V lay between 1.0
+       and 25 %, and the offset had a sigma of 8.7 mV at VM = 0.1 V. Held:
+       ``copyoffset`` on the netlists before the fix gives a sigma of
+       17.1 mV referred to VIN at 0.2 V and 9.05 mV at 1.6 V (candidate
+       *as_built* below), −53.2 to 49.6 mV at 3σ.
+     - high
+     - Own row ``copy_offset_3sigma``, (V(RCT) − V(VM))·(RA + RB)/RB at VIN
+       0.2 and 1.6 V, 30 samples at tt, ss_cold and ff_hot, within ±12 mV
+       at 3σ. The PMOS pair's tail doubled and the folding sources halved at
+       the same total current, the pairs at 40 and 28 µm² a device, and the
+       bottom mirror's units at W = 6 µm, L = 20 µm.
+     - Item ``copy_offset_3sigma/schematic``: −11.18 to 8.29 mV at worst
+       (ss_cold, VIN 1.6 V), −10.53 to 9.71 mV at tt and VIN 0.2 V.
+       ``tests/test_copy_offset.py`` checks the bench on a known offset and
+       the sigma against a hand calculation. Open after extraction
+       (``modulator:spec:copy_offset_3sigma``).
+   * - 19
+     - **The copy's nonlinearity under mismatch.** M2/M1 had a sigma of
+       4.1 % at VIN = 0.2 V and 2.6 % at 1.6 V, and the nonlinearity was
+       above 0.5 % in 6 of 90 samples (worst 0.61 %).
+     - medium
+     - Own row ``copy_nonlinearity_mismatch``, every one of 30 samples at tt,
+       ss_cold and ff_hot within 0.5 %. M1 and M2 from 3/4 to 6/8 µm (four
+       times the area at the same W/L, so the same gm and headroom).
+     - Item ``copy_nonlinearity_mismatch/schematic``: 0.495 % at worst
+       (ss_cold, sample 3), 0.306 % at tt and 0.177 % at ff_hot, against
+       0.620 % at worst before on the same seeds.
+   * - 20
+     - **The copy rows ran at each corner's own supply.** At fs, 125 °C and
+       1.62 V BOUT was 5.1 mV low at VIN = 1.6 V and the nonlinearity
+       0.27 % against 0.12 % reported.
+     - medium
+     - ``copy_error`` and ``copy_nonlinearity`` at 1.62, 1.8 and 1.98 V.
+     - Items ``copy_error/schematic`` and ``copy_nonlinearity/schematic``:
+       0.058 % at worst (tt, 1.98 V) and 0.273 % at worst (fs_hot_high,
+       1.62 V). The low BOUT at 1.62 V is the buffer's output
+       headroom (``visal:unmet:buffer_headroom_output_pmos``).
+   * - 24
+     - **Offset and copy-loop margin conflict.** Pairs of 20 µm² left the
+       copy loop 51.5° with 100 fF at RCT, and 40 µm² 36.7°.
+     - high
+     - MC from 20 to 56 µm wide (L = 20 µm) and RZ from 16 to 52 µm long,
+       chosen over the candidates below, with the mirror's pole-zero pair
+       put well below the crossover.
+     - Items ``phase_margin/schematic`` and ``gain_margin/schematic`` with
+       100 fF at RCT: the copy loop keeps 58.2° (sf_cold_high, 1.8 V, VIN
+       1.45 V) and 12.14 dB (sf_cold_high, 1.98 V, VIN 1.6 V). Not sampled
+       with mismatch (``visal:unmet:copy_loop_margin_mismatch``).
+   * - 25
+     - **The join of RCT and CFB is in no extraction of the converter.**
+       Pairs of 20 µm² read 63.4° without it and 51.5° with its 100 fF.
+     - high
+     - ``benches/loop.sp`` holds 100 fF from RCT to ground at every corner
+       and supply, for both margin rows. The modulator's layout is to
+       replace it with the join's extracted capacitance.
+     - The loop bench; ``visal:block:modulator:layout``.
+   * - 26
+     - **A mismatch row at tt only would pass a failing corner.** Sample 3
+       gave 0.414 % at tt and 0.590 % at ss_cold.
+     - medium
+     - ``copy_nonlinearity_mismatch`` at tt, ss_cold and ff_hot, and
+       ``copy_offset_3sigma`` at the same three corners.
+     - As findings 18 and 19.
+
+Finding 5 of the issue that filed these findings, M2C out of saturation at
+VIN = 0.2 V with IOUT at 1.0 V at ff_hot and at fs, 125 °C, 1.62 V, is
+answered by a wider cascode-bias stack (W = 0.42 to 0.6 µm), which lifts ICASC.
+The cascode bench prints the room of M2C and M2 above saturation at both
+ends of the range (README, section V-to-I converter).
+
+Candidates
+----------
+
+Each candidate below is a set of changes to the netlists before the fix,
+listed in ``scripts/copy_candidates.toml``. Each was run with the offset bench
+(30 samples at tt, VIN 0.2 and 1.6 V) and with the copy loop alone with 100 fF
+at RCT (``scripts/copy_loop_study.sp``, VIN by 100 mV) at the five corners and
+at 1.62 and 1.98 V, and for the last two also at 1.8 V. The runs were made
+during the study by a harness of which ``scripts/copy_study.py`` is the kept
+form. The kept script was then run on the candidates *as_built* and *bias* in
+full, on *bias_long_m1* for its offset and on *reviewed* (under an earlier
+name), and reproduced the figures below to the printed digits. The margins are the least over
+the corners and supplies run, and are read by 100 mV, so the loop bench by
+50 mV reads them a little lower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 18 20
+
+   * - Candidate
+     - Change
+     - Offset sigma at VIN, tt (0.2 / 1.6 V)
+     - Least phase and gain margin
+   * - as_built
+     - none
+     - 17.1 / 9.05 mV
+     - 61.3°, 15.27 dB
+   * - bias
+     - PMOS tail four units, folding sources one a side
+     - 8.94 / 6.34 mV
+     - 44.4°, 8.14 dB
+   * - bias_long_m1
+     - and M1, M2 at 3/16 µm
+     - 8.94 / 6.34 mV
+     - 63.7°, 12.87 dB
+   * - bias_long_mirror_pair
+     - and mirror units 1/20 µm, PMOS pair 20/2 µm
+     - 3.66 / 3.27 mV
+     - 37.1°, 9.63 dB
+   * - wide_mirror_rz100
+     - mirror 8/20 µm, MC 28 µm, RZ 100 µm
+     - 3.00 / 2.92 mV
+     - 60.7°, 12.0 dB
+   * - m1_6_8_rz80
+     - M1, M2 back to W/L = 0.75 (6/8 µm), RZ 80 µm
+     - 3.00 / 2.92 mV
+     - 51.6°, 8.7 dB
+   * - mc48_rz60
+     - MC 48 µm, RZ 60 µm
+     - 3.00 / 2.92 mV
+     - 60.3°, 11.15 dB
+   * - reviewed
+     - mirror 6/20 µm, cascode-bias stack 0.6/16 µm
+     - 3.03 / 2.94 mV
+     - 61.6°, 11.1 dB
+   * - nmos_pair_10
+     - NMOS pair 10/2 µm
+     - 3.54 mV at ss_cold, 1.6 V
+     - 58.5°, 10.88 dB
+   * - chosen
+     - NMOS pair 14/2 µm, MC 56 µm, RZ 52 µm
+     - 3.24 mV at ss_cold, 1.6 V
+     - 58.6°, 12.14 dB
+
+M1 and M2 at 3/16 µm gave the loop the most margin, but took G to 0.15 V at
+ss_cold, 1.62 V and VIN 1.6 V, below the copy amplifier's output swing, and M2
+out of saturation. They went back to W/L = 0.75 at four times the area. The
+mirror at 4/20 µm gave the same offset as at 6/20 µm, but its pole-zero pair
+sat near the crossover at sf_cold_high, 1.98 V, where a longer RZ took the
+phase margin from 57.5 to 44.1°. Folding sources of 4/16 µm, tried against
+the first reading's fault, took the phase margin to 11.3°, and sources of
+8/16 µm halved the offset at ss_cold and VIN 1.6 V but left 53.6°. Neither was
+kept.
+
+Readings of the change
+----------------------
+
+Two readers who had no part in the change each read the specification, the
+plan's section Budgets, findings 18 to 20 and 24 to 26 and the built netlists,
+ran the benches and their own cases with ``signoff sim`` at the worst corners,
+and reported only faults they could show. The first read the candidate
+*reviewed*, the second the candidate *chosen* with MC at 48 µm, RZ at 60 µm
+and the NMOS pair at 10/2 µm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 45 52
+
+   * - No.
+     - Fault
+     - Answer
+   * - 1
+     - First reading: ``copy_offset_3sigma`` failed at ss_cold and VIN 1.6 V
+       (−20.3 to 20.8 mV), where the PMOS pair is cut off at VM = 0.8 V on
+       1.62 V. The study had drawn mismatch at tt only.
+     - The row now draws its samples at tt, ss_cold and ff_hot, and the
+       NMOS pair grew to 14/2 µm: −11.18 to 8.29 mV. The second reading
+       found the folding sources MP3A and MP4A to carry most of that offset
+       (their threshold reaches the input at 1.12 times, the pair's at 1),
+       and another set of seeds gave −10.94 to 11.48 mV, so the row holds
+       with little margin.
+   * - 2
+     - First reading: the copy loop recovers three to four times more slowly
+       after a PD release or a step of VIN, because the folding sources were
+       halved and MC grew. The second reading measured 95.5 µs to 1 % after
+       a PD release at ss_cold, 1.62 V, VIN 1.6 V, against 62.5 µs before,
+       and 37.5 against 15.3 µs after a step from 1.6 to 0.2 V, with 1.5 %
+       of overshoot.
+     - Not fixed. The start-up row, on the modulator, is to judge it
+       (``visal:study:copy_loop_recovery``).
+   * - 3
+     - First reading: MC at 48 by 20 µm is over the plan's compensation row
+       of 28 by 20 µm, though the total area balances.
+     - MC is now 56 by 20 µm. The README sets the converter's gate area
+       against both of the plan's rows: about 104 µm² over a converter,
+       inside the area row's margin.
+   * - 4
+     - Second reading: with 30 mismatch samples at sf_cold_high the copy
+       loop's phase margin fell to 51.3° at 1.8 V (7 of 30 samples under
+       55°) and 52.1° at 1.98 V, with MC at 48 µm and the NMOS pair at
+       10/2 µm.
+     - MC at 56 µm and RZ at 52 µm lowered the crossover. The same 30 samples at
+       sf_cold_high and 1.8 V, on the copy loop alone by 100 mV, now give
+       54.31° in one sample (12) and 56.31° or more in the rest, with
+       13.08 dB at least. No row samples the loop with mismatch, and the item
+       stays open (``visal:unmet:copy_loop_margin_mismatch``).
+   * - 5
+     - Second reading: ``copy_nonlinearity_mismatch`` at ss_cold is 0.498 %
+       in sample 3, against 0.5 %.
+     - Sample 3's nonlinearity comes mostly from the buffer: its offset
+       moves by 4 mV between VIN 0.2 and 0.4 V as its input pairs hand
+       over, and falls by 5.4 mV at VIN 1.6 V, where its output is short
+       of headroom on 1.62 V (``visal:unmet:buffer_headroom_output_pmos``).
+       With the NMOS pair at 14/2 µm it reads 0.495 %, and the row holds
+       with that little margin.
+
+Both readings found sound: the cascode bias (M2C saturated at every corner
+with 36 mV at least, at ff_hot and 1.62 V), the supply current (the copy
+amplifier's current is unchanged), the copy loop's nominal margins at
+ss_cold on all three supplies, and at 125 °C with ss and sf at 1.98 V
+(71.7° or more).
 
 Notes that close with little margin
 ===================================

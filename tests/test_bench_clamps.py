@@ -13,7 +13,7 @@ BENCHES = ROOT / "benches"
 SPICE = ROOT / "build" / "spice"
 
 # Decks whose device under test is a block of the project
-BLOCK_BENCHES = ("static", "offset", "classab", "bufloop", "settle", "step", "loop", "copy", "ramp")
+BLOCK_BENCHES = ("static", "offset", "classab", "bufloop", "settle", "step", "loop", "copy", "copyoffset", "cascode", "ramp")
 
 
 def cells():
@@ -33,9 +33,10 @@ def problems(deck, subcircuits):
         return ["no Xdut instance of a known cell"]
     cell = subcircuits[instance.group(1)]
 
-    # Every hierarchical name must be a net of the cell or of one of its instances
+    # Every hierarchical name must be a net of the cell or of one of its instances. A device's operating
+    # point read as @m.xdut... names a device, not a net, so it is left out.
     found = []
-    for name in sorted(set(re.findall(r"\bxdut\.([\w.]+)", deck, re.IGNORECASE))):
+    for name in sorted(set(re.findall(r"(?<!@m\.)\bxdut\.([\w.]+)", deck, re.IGNORECASE))):
         *path, net = name.lower().split(".")
         level = cell
         for step in path:

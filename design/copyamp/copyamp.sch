@@ -58,15 +58,9 @@ N 480 -510 520 -510 {lab=INN}
 N 700 -830 700 -800 {lab=VDD}
 N 700 -900 700 -830 {lab=VDD}
 N 700 -770 700 -710 {lab=A1}
-N 880 -830 880 -800 {lab=VDD}
-N 880 -900 880 -830 {lab=VDD}
-N 880 -770 880 -710 {lab=A1}
 N 1180 -830 1180 -800 {lab=VDD}
 N 1180 -900 1180 -830 {lab=VDD}
 N 1180 -770 1180 -710 {lab=A2}
-N 1360 -830 1360 -800 {lab=VDD}
-N 1360 -900 1360 -830 {lab=VDD}
-N 1360 -770 1360 -710 {lab=A2}
 N 660 -710 700 -710 {lab=A1}
 N 700 -710 780 -710 {lab=A1}
 N 780 -710 880 -710 {lab=A1}
@@ -281,15 +275,6 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 660 -800 0 0 {name=l25 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -800 0 0 {name=MP3B
-W="tcleval($copyamp(MP3B,w))"
-L="tcleval($copyamp(MP3B,l))"
-nf="tcleval($copyamp(MP3B,nf))"
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 840 -800 0 0 {name=l26 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 -800 0 0 {name=MP4A
 W="tcleval($copyamp(MP4A,w))"
 L="tcleval($copyamp(MP4A,l))"
@@ -299,15 +284,6 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1140 -800 0 0 {name=l27 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 -800 0 0 {name=MP4B
-W="tcleval($copyamp(MP4B,w))"
-L="tcleval($copyamp(MP4B,l))"
-nf="tcleval($copyamp(MP4B,nf))"
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1320 -800 0 0 {name=l28 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 660 -710 0 0 {name=l29 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 1400 -710 0 1 {name=l30 sig_type=std_logic lab=A2}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -620 0 1 {name=MP5
@@ -529,3 +505,27 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 500 0 0 {name=l64 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1760 430 0 1 {name=l65 sig_type=std_logic lab=D1}
+C {sky130_fd_pr/pfet_01v8.sym} -560 -800 0 0 {name=MP0C
+W="tcleval($copyamp(MP0C,w))"
+L="tcleval($copyamp(MP0C,l))"
+nf="tcleval($copyamp(MP0C,nf))"
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -580 -800 0 0 {name=l80 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -540 -830 0 1 {name=l81 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -540 -800 0 1 {name=l82 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -540 -770 0 1 {name=l83 sig_type=std_logic lab=TP}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -800 0 0 {name=MP0D
+W="tcleval($copyamp(MP0D,w))"
+L="tcleval($copyamp(MP0D,l))"
+nf="tcleval($copyamp(MP0D,nf))"
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -420 -800 0 0 {name=l84 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -380 -830 0 1 {name=l85 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -380 -800 0 1 {name=l86 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -380 -770 0 1 {name=l87 sig_type=std_logic lab=TP}

@@ -32,7 +32,7 @@ CORNERS = {
 }
 
 # Sweep grid: magnitudes in V and um
-LENGTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 16.0)
+LENGTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 16.0, 20.0)
 SOURCE_BULK = (0.0, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5)
 STEP = 0.025
 TOP = 1.8

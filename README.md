@@ -347,11 +347,21 @@ The output devices' currents cannot be read from an extracted netlist, so the cl
 
 ## V-to-I converter
 
-The V-to-I converter (`design/vtoi/`) turns a sensor voltage into a current of VIN/R with R = 2 MOhm. The buffer, in unity gain, forces VIN across the string RA + RB to STRB, so the string carries VIN/(RA + RB) and its midpoint VM sits at VIN/2. The copy amplifier (`copyamp`) forces VM onto RCT, the top of a third unit RC, through the cascoded pfet_01v8 M1 (W = 3 um, L = 4 um) and its cascode M1C. M2 and M2C, at the same gate G and cascode bias, deliver the copy at IOUT, so IOUT is VIN RB/((RA + RB) RC). The copy never comes from the buffer's output stage.
+The V-to-I converter (`design/vtoi/`) turns a sensor voltage into a current of VIN/R with R = 2 MOhm. The buffer, in unity gain, forces VIN across the string RA + RB to STRB, so the string carries VIN/(RA + RB) and its midpoint VM sits at VIN/2. The copy amplifier (`copyamp`) forces VM onto RCT, the top of a third unit RC, through the cascoded pfet_01v8 M1 (W = 6 um, L = 8 um) and its cascode M1C. M2 and M2C, at the same gate G and cascode bias, deliver the copy at IOUT, so IOUT is VIN RB/((RA + RB) RC). The copy never comes from the buffer's output stage.
 
-Each unit (RA, RB, RC) is two res_xhigh_po_0p69 segments of L = 170 um in series, the segment of the library's string cell, which makes a unit of 1.07 MOhm at tt rather than 1 MOhm. RB and RC sit at the same voltages, so their voltage coefficients cancel in the copy. The cascode bias comes from four pfet_01v8 of W = 0.42 um, L = 16 um in series with their gates at ICASC, from which the bias generator draws 50 nA. At full scale, with IOUT at 1.0 V, this leaves M2 0.15 to 0.29 V above its saturation voltage in operating points at ss -40 C 1.62 V, tt and ff 125 C 1.62 V (process sections only, resistors at nominal), and M2C 74 mV above its own in the ff one, so the copy moves by less than 0.02% as IOUT moves from 0.6 to 1.0 V at every corner.
+Each unit (RA, RB, RC) is two res_xhigh_po_0p69 segments of L = 170 um in series, the segment of the library's string cell, which makes a unit of 1.07 MOhm at tt rather than 1 MOhm. RB and RC sit at the same voltages, so their voltage coefficients cancel in the copy. The cascode bias comes from four pfet_01v8 of W = 0.6 um, L = 16 um in series with their gates at ICASC, from which the bias generator draws 50 nA. ICASC is fixed, so M2C's room above saturation is least at VIN = 0.2 V, where its gate-source voltage is least, and M2's is least at VIN = 1.6 V. Both are given below with IOUT at 1.0 V (`signoff sim signoff/modulator.toml cascode --schematic --at vdd=1.62,1.8,1.98`, 2026-12-22 at 21:37). M2C keeps 36 mV at worst (ff_hot, 1.62 V) and M2 keeps 135 mV (ss_cold, 1.62 V), so the copy moves by 0.034% at most as IOUT moves from 0.6 to 1.0 V (ss_cold, 1.98 V, VIN 1.6 V, copy bench of the sign-off run below). With the earlier W = 0.42 um stack, M2C left saturation by 14 to 19 mV at ff_hot and fs_hot_high on 1.62 V.
 
-The copy loop is compensated at G by the gate capacitor MC (pfet_01v8, W = L = 20 um, 400 um2 of gate, returned to VDD) through RZ, a res_xhigh_po_0p69 of L = 16 um (about 50 kOhm). The plan counts a gate of this size as 3 pF, but MC's gate sits one VSG of M1 below VDD, near threshold, so it gives 1.7 to 2.7 pF at its operating points (as measured in the second reading of `doc/design_review.rst`). The zero of RZ and MC leaves the copy loop with 78 deg at its worst corner, and with 68 deg when 50 fF is added at RCT and 20 fF at G, as wiring will add (a run of the loop bench at sf_cold_high and 1.98 V). Because MC returns to VDD, G follows VDD during a supply ramp, and M1 and M2 stay off until the copy amplifier's bias is up. PD pulls G and ICASC to VDD, and the buffer and the copy amplifier pull their own bias gates to the rails.
+| Corner | M2C room at VIN 0.2 V | M2 room at VIN 1.6 V | ICASC | G at VIN 1.6 V |
+|---|---|---|---|---|
+| tt | 133 mV | 189 mV | 0.275 V | 0.422 V |
+| ss_cold | 223 mV | 135 mV | 0.193 V | 0.311 V |
+| ff_hot | 36 mV | 251 mV | 0.400 V | 0.580 V |
+| fs_hot_high | 41 mV | 219 mV | 0.423 V | 0.573 V |
+| sf_cold_high | 216 mV | 161 mV | 0.165 V | 0.309 V |
+
+The table gives each corner at 1.62 V, the supply where both rooms are least (every figure grows or holds at 1.8 and 1.98 V).
+
+The copy loop is compensated at G by the gate capacitor MC (pfet_01v8, W = 56 um, L = 20 um, 1,120 um2 of gate, returned to VDD) through RZ, a res_xhigh_po_0p69 of L = 52 um (about 165 kOhm). The modulator joins RCT and CFB outside the converter's layout, so no extraction of the converter will hold that net. The loop bench therefore puts 100 fF from RCT to ground at every corner and supply, for both margin rows, and the modulator's layout will replace it with the join's extracted capacitance. The large gate capacitor brings the crossover below the pole at RCT, which the copy amplifier's larger pairs load, and below the pole-zero pair of the long bottom mirror at D1. There the mirror only halves the gain. The short RZ keeps the gain left above those poles within the gain margin. Because MC returns to VDD, G follows VDD during a supply ramp, and M1 and M2 stay off until the copy amplifier's bias is up. PD pulls G and ICASC to VDD, and the buffer and the copy amplifier pull their own bias gates to the rails.
 
 Both loops leave the cell through a pin pair: BOUT and BINN close the buffer's loop, and RCT and CFB close the copy loop. The benches join them, and the modulator will, so that a loop-gain probe can sit between them in an extracted netlist. The string and RC return through STRB and RCB, which the modulator ties to VSS and the benches measure.
 
@@ -374,36 +384,66 @@ Both loops leave the cell through a pin pair: BOUT and BINN close the buffer's l
 
 ### Copy amplifier
 
-The copy amplifier (`design/copyamp/`, ports VDD, VSS, INP, INN, OUT, IBIAS and PD) sees a common mode from 0.1 to 0.8 V. A pfet_01v8 pair (MP1/MP2, 50 nA tail) covers the low end and an nfet_01v8_lvt pair (MN1/MN2, 25 nA tail) the high end, folded into fixed pfet_01v8 sources (MP3A to MP4B), cascodes MP5/MP6 and MN5/MN6, and a bottom nfet_01v8 mirror whose diode is taken at D1. OUT is the drain of MP6 and MN6, and it rises with INP. IBIAS feeds two units of 25 nA, from which every bias branch is a single unit. Both pairs are 10 um2, because their gates load RCT, and the NMOS tail is a single unit, which keeps the copy loop's crossover at VIN = 1.6 V below the pole at RCT.
+The copy amplifier (`design/copyamp/`, ports VDD, VSS, INP, INN, OUT, IBIAS and PD) sees a common mode from 0.1 to 0.8 V. A pfet_01v8 pair (MP1/MP2, W = 20 um, L = 2 um, on a 100 nA tail of four units MP0A to MP0D) covers the low end and an nfet_01v8_lvt pair (MN1/MN2, W = 14 um, L = 2 um, 25 nA tail) the high end. They fold into one fixed pfet_01v8 source of 25 nA a side (MP3A, MP4A), cascodes MP5/MP6 and MN5/MN6, and a bottom nfet_01v8 mirror of two units a side (MN3A/B, MN4A/B, W = 6 um, L = 20 um) whose diode is taken at D1. OUT is the drain of MP6 and MN6, and it rises with INP. IBIAS feeds two units of 25 nA, from which every other bias branch is a single unit.
 
-`make sizes` sizes it from `design/copyamp/targets.toml` and prints the headroom of every stack at VM = 0.1 and 0.8 V (the `at` key of a stack) at ss_cold, ff_hot (1.62 and 1.98 V) and fs_hot_high. The least headroom is 47 mV (the top sources under their cascodes at ss_cold). The V-to-I converter's own targets (`design/vtoi/targets.toml`) check M1 and M2 with their cascodes against RCT at 0.8 V and IOUT at 1.0 V, and M1's gate against the copy amplifier's output swing (0.3 V to VDD - 0.45 V) at 90 and 800 nA. The tables hold single devices only, so the series cascode-bias stack is judged by the copy bench instead.
+The amplifier's offset counts twice at VIN, because VM is VIN/2, and it sits in the same path as the buffer. The own row `copy_offset_3sigma` therefore holds it, referred to VIN, to the buffer's 12 mV. Every unit of the bottom mirror carries a folding source's current and half the PMOS pair's, so the mirror dominated the offset as first built (8.5 of 8.7 mV sigma at the amplifier at VIN = 0.2 V, with 10 um2 pairs, two 50 nA folding sources a side and 4 um2 mirror units). The fix came first from the bias and then from area. The PMOS pair now carries twice a folding source's current, which halves the mirror's current against the pair's at the same total. The long mirror units run at a low gm/ID. Their gate capacitance at D1 puts the mirror's pole-zero pair well below the copy loop's crossover, where it only halves the gain, and the converter's larger MC answers the pairs' larger gates on RCT. The pairs' areas follow the kit's matching constants (5.86 mV um for pfet_01v8, 5.46 mV um for nfet_01v8_lvt, a single device). At ss_cold and 1.62 V the PMOS pair is cut off at VM = 0.8 V, so the NMOS pair and the folding sources alone set the offset at VIN = 1.6 V there. `tests/test_copy_offset.py` works the offset's sigma at VIN = 0.2 V, tt, from each device's matching constant, area and gm in the operating point, and compares it with 30 seeds of the same bench run by ngspice. At the netlist of this change the worked sigma is 3.13 mV referred to VIN (the pairs 2.61 mV, the folding sources 1.32 mV and the mirror 1.12 mV) against 3.37 mV simulated. The hand calculation leaves out the kit's mismatch of oxide thickness and the cascodes, which move their sources rather than their currents.
+
+`make sizes` sizes it from `design/copyamp/targets.toml` and prints the headroom of every stack at VM = 0.1 and 0.8 V (the `at` key of a stack) at ss_cold, ff_hot (1.62 and 1.98 V) and fs_hot_high. The least headroom is 47 mV (the top sources under their cascodes at ss_cold). The V-to-I converter's own targets (`design/vtoi/targets.toml`) check M1 and M2 with their cascodes against RCT at 0.8 V and IOUT at 1.0 V, and M1's gate against the copy amplifier's output swing (0.3 V to VDD - 0.45 V) at 90 and 800 nA. The tables hold single devices only, so the series cascode-bias stack is judged by the cascode bench instead.
 
 ### Sign-off figures
 
-The figures below are from `signoff run signoff/modulator.toml` on 2026-12-22 at 15:49, with R3 and R4 in the buffer, which ended in SIGNOFF OPEN.
+The figures below are from `signoff run signoff/modulator.toml` on 2026-12-22 at 21:10, which ended in SIGNOFF FAIL on one sample alone: the copy bench of mismatch sample 9 at ff_hot settled on a false solution at one input and gave no value. The copy bench's clamps were then made stronger (see Benches below), and `copy_nonlinearity_mismatch` comes from the rerun of that bench (`signoff sim signoff/modulator.toml copy --schematic --samples 30` at tt, ss_cold and ff_hot, 2026-12-22 at 21:38). Every other row is of the 21:10 run.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
-| phase_margin, buffer loop | at least 55 deg | 59.3 deg | fs_hot_high at 1.62 V, VIN 1.55 V |
-| phase_margin, copy loop | at least 55 deg | 78.2 deg | sf_cold_high at 1.98 V, VIN 1.6 V |
-| gain_margin, buffer loop | at least 10 dB | 12.64 dB | ff_hot at 1.62 V, VIN 0.3 V |
-| gain_margin, copy loop | at least 10 dB | 11.87 dB | sf_cold_high at 1.98 V, VIN 1.6 V |
-| copy_error (own, tt) | at most 0.5% | 0.156% | tt, VIN 0.2 V |
-| copy_nonlinearity (own) | at most 0.5% | 0.120% | ss_cold |
+| phase_margin, buffer loop | at least 55 deg | 59.2 deg | fs_hot_high at 1.62 V, VIN 1.55 V |
+| phase_margin, copy loop | at least 55 deg | 58.2 deg | sf_cold_high at 1.8 V, VIN 1.45 V |
+| gain_margin, buffer loop | at least 10 dB | 12.59 dB | ff_hot at 1.62 V, VIN 0.3 V |
+| gain_margin, copy loop | at least 10 dB | 12.14 dB | sf_cold_high at 1.98 V, VIN 1.6 V |
+| copy_error (own, tt) | at most 0.5% | 0.058% | tt at 1.98 V, VIN 0.2 V |
+| copy_nonlinearity (own) | at most 0.5% | 0.273% | fs_hot_high at 1.62 V |
+| copy_nonlinearity_mismatch (own) | at most 0.5% | 0.495% | ss_cold, sample 3 (tt 0.306%, ff_hot 0.177%) |
+| copy_offset_3sigma (own) | within 12 mV | -11.18 mV | ss_cold, VIN 1.6 V |
 
-Before R3 and R4 were added, the buffer loop inside the converter had 4.61 dB of gain margin at ss_cold, 1.62 V and VIN 0.7 V, and 59.1 deg of phase margin at fs_hot_high, 1.62 V and VIN 1.55 V (`signoff sim signoff/modulator.toml loop --schematic`, 2026-12-22 at 15:10). The copy loop is unchanged. At 1.62 V and VIN = 1.6 V the buffer's output PMOS has about 20 mV across it. At ss_cold and fs_hot_high the buffer loop then stays below unity at every frequency, so it is stable and has no phase margin to judge there, and the bench counts that input as uncrossed. The converter's accuracy at that point is judged by the copy bench instead (-0.145% at ss_cold).
+Both margins of the copy loop are taken with 100 fF at RCT. Before the copy amplifier was resized, and without that load, the copy loop had 78.2 deg and 11.87 dB (run of 15:49). The copy loop's margins are not sampled with mismatch. In the second reading of the change (`doc/design_review.rst`), 30 samples at sf_cold_high took the phase margin of an earlier version (MC 48 um wide, NMOS pair 10 um) to 51.3 deg at 1.8 V, and the item stays open (`visal:unmet:copy_loop_margin_mismatch`).
 
-The copy error at both ends of the range, with IOUT held at 0.6 V, is given below (the copy bench of the same run). Only tt is judged; the other corners are printed for the datasheet. At 0.2 V most of the error is the copy amplifier's systematic offset, which holds RCT 0.18 mV above VM at tt and 0.55 mV above it at fs_hot_high, where VM is 0.1 V. The buffer adds 0.1% or less.
+The copy amplifier's offset referred to VIN is given below, from the 30 samples of the same run (mean and sigma of `offset_vin_mv`, and mean plus and minus three sigma). Before the change, the same bench gave a sigma of 17.1 mV at VIN = 0.2 V and 9.05 mV at 1.6 V at tt (-53.2 to 49.6 mV at 3 sigma), and 12.7 mV at 1.6 V at ss_cold (candidate `as_built` of `scripts/copy_study.py`).
+
+| Corner | VIN | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|---|
+| tt | 0.2 V | -0.41 mV | 3.37 mV | -10.53 mV | 9.71 mV |
+| tt | 1.6 V | -0.47 mV | 2.38 mV | -7.62 mV | 6.69 mV |
+| ss_cold | 0.2 V | -0.58 mV | 3.38 mV | -10.70 mV | 9.55 mV |
+| ss_cold | 1.6 V | -1.45 mV | 3.24 mV | -11.18 mV | 8.29 mV |
+| ff_hot | 0.2 V | -0.39 mV | 2.99 mV | -9.36 mV | 8.57 mV |
+| ff_hot | 1.6 V | -0.46 mV | 2.51 mV | -7.97 mV | 7.06 mV |
+
+The row holds at ss_cold and VIN = 1.6 V with 0.8 mV to spare. There the PMOS pair is cut off, and the folding sources MP3A and MP4A carry most of the offset, so that figure moves with the seeds: another set of 30 gave -10.94 to 11.48 mV in the second reading.
+
+The copy error at both ends of the range, with IOUT held at 0.6 V, is given below at each corner's worst supply (the copy bench of the 21:10 run). Only tt is judged. At ss_cold and 1.98 V the error at 0.2 V reaches -0.462%, close to the limit that tt is held to. At fs_hot_high and 1.62 V the buffer's output is short of headroom at VIN = 1.6 V (`visal:unmet:buffer_headroom_output_pmos`), which gives the -0.316% there and the nonlinearity of 0.273%. With mismatch, the copy error at VIN = 0.2 V spreads by a sigma of 3.20% about a mean of -0.49% (-10.1 to 9.1% at 3 sigma), against 10.1% about -1.21% before the change (the copy bench's rerun named above, and the same bench on the netlists before it). Sample 3 at ss_cold holds `copy_nonlinearity_mismatch` with 0.005% to spare: the buffer's offset moves by 4 mV between VIN 0.2 and 0.4 V as its input pairs hand over, and falls by 5.4 mV at VIN 1.6 V, where its output is short of headroom on 1.62 V. Before the change the worst of the same 90 samples was 0.620% at tt.
 
 | Corner | Error at VIN = 0.2 V | Error at VIN = 1.6 V | IOUT at 0.2 V | IOUT at 1.6 V | Nonlinearity |
 |---|---|---|---|---|---|
-| tt | 0.157% | 0.008% | 93.4 nA | 746 nA | 0.010% |
-| ss_cold | -0.186% | -0.145% | 109.5 nA | 876 nA | 0.120% |
-| ff_hot | 0.250% | -0.004% | 81.3 nA | 649 nA | 0.017% |
-| fs_hot_high | 0.640% | 0.024% | 110.4 nA | 878 nA | 0.033% |
-| sf_cold_high | 0.136% | 0.010% | 81.2 nA | 649 nA | 0.010% |
+| tt | 0.058% (1.98 V) | -0.027% (1.62 V) | 93.3 nA | 746 nA | 0.022% (1.62 V) |
+| ss_cold | -0.462% (1.98 V) | -0.134% (1.62 V) | 109.5 nA | 878 nA | 0.118% (1.62 V) |
+| ff_hot | 0.100% (1.98 V) | -0.008% (1.62 V) | 81.1 nA | 649 nA | 0.010% (1.98 V) |
+| fs_hot_high | 0.185% (1.98 V) | -0.316% (1.62 V) | 109.9 nA | 878 nA | 0.273% (1.62 V) |
+| sf_cold_high | -0.066% (1.62 V) | 0.008% (1.98 V) | 81.1 nA | 649 nA | 0.008% (1.98 V) |
 
-The converter's supply current without the currents proportional to VIN/R (the string, RC and IOUT) is 1.037 uA at tt, against a budget of 1.35 uA (buffer 1.0, copy amplifier 0.3 and cascode bias 0.05 uA). It is printed by the copy bench as `iq_ua`, and lies between 0.975 and 1.087 uA over the five corners. The references at IBUF and IAMP come from the bench's own rail and are not counted.
+The converter's supply current without the currents proportional to VIN/R (the string, RC and IOUT) is 1.040 uA at tt and 1.8 V, against a budget of 1.35 uA (buffer 1.0, copy amplifier 0.3 and cascode bias 0.05 uA). It lies between 0.978 and 1.098 uA over the five corners and three supplies. The resizing moved current from the folding sources to the PMOS tail, so the copy amplifier draws what it drew before. It is printed by the copy bench as `iq_ua`. The references at IBUF and IAMP come from the bench's own rail and are not counted.
+
+### Area against the budget
+
+The resizing adds gate area, which the plan's budget (*Visal architecture*, section Budgets) counts in two rows: the copy amplifiers' growth for their offset (about 1,100 um2 more gate each) and the copy-loop compensation (two pfet gate capacitors of 28 by 20 um). The figures below are gate areas from the sizes files, a converter each.
+
+| Part | Before | Now | Plan's allowance |
+|---|---|---|---|
+| Copy amplifier | 425 um2 | 985 um2 | 425 + 1,100 um2 |
+| M1, M2, M1C, M2C, the cascode-bias stack and switches | 61 um2 | 145 um2 | 61 um2 |
+| MC | 400 um2 | 1,120 um2 | 560 um2 |
+| Sum | 886 um2 | 2,250 um2 | 2,146 um2 |
+
+The amplifier and the copy pair grow by 644 um2, well inside their allowance, but MC is twice the plan's, so the sum is about 104 um2 of gate over a converter, or about 250 um2 of drawn area for both at the plan's ratio of 1.22 for a gate capacitor. That is within the area row's 11% margin, but the plan's two rows are to be revised when the converter is laid out. RZ grows from 16 to 52 um of res_xhigh_po_0p69.
 
 ### Start-up study
 
@@ -425,8 +465,10 @@ Each bench feeds 50 nA into IBUF and IAMP from a rail of its own and draws 50 nA
 
 | Bench | Figures | What it measures |
 |---|---|---|
-| `benches/loop.sp` | `pm_deg` and `gm_db`, the lower of both loops, and for each loop `pm_buf_deg`/`pm_copy_deg`, `gm_buf_db`/`gm_copy_db`, where each fell, its unity-gain frequency, the number of inputs where it stayed below unity (`uncrossed_buf`/`uncrossed_copy`), and for each input its margins and loop gain at 1 Hz | Tian's probe between BOUT and BINN, then between RCT and CFB, at VIN from 0.2 to 1.6 V by 50 mV, IOUT at 0.8 V. `python -m visal.loopbench loop` reads the tables by the rules of the buffer's loop bench. No `pm_deg` is printed when a loop crosses unity at no input, and neither figure is printed when any input has no margin |
+| `benches/loop.sp` | `pm_deg` and `gm_db`, the lower of both loops, and for each loop `pm_buf_deg`/`pm_copy_deg`, `gm_buf_db`/`gm_copy_db`, where each fell, its unity-gain frequency, the number of inputs where it stayed below unity (`uncrossed_buf`/`uncrossed_copy`), and for each input its margins and loop gain at 1 Hz | Tian's probe between BOUT and BINN, then between RCT and CFB, at VIN from 0.2 to 1.6 V by 50 mV, IOUT at 0.8 V, with 100 fF from RCT to ground for the modulator's join of RCT and CFB. `python -m visal.loopbench loop` reads the tables by the rules of the buffer's loop bench. No `pm_deg` is printed when a loop crosses unity at no input, and neither figure is printed when any input has no margin |
 | `benches/copy.sp` | `error_pct`, `nonlinearity_pct`, `iq_ua`, and IOUT and the error at 0.2 and 1.6 V | VIN from 0.2 to 1.6 V by 50 mV with IOUT held at 0.6 and at 1.0 V; it writes two tables, and `python -m visal.copybench` computes the figures, with RA, RB and RC each read as V/I of its unit |
+| `benches/copyoffset.sp` | `amp_offset_mv`, V(RCT) - V(VM), and `offset_vin_mv`, the same times V(BOUT)/V(VM), which is (RA + RB)/RB because the string returns to ground | one operating point at the input `vin` that the row gives (0.2 and 1.6 V), IOUT at 0.8 V, CFB joined to RCT |
+| `benches/cascode.sp` | `m2c_room_mv` at VIN 0.2 V and `m2_room_mv` at VIN 1.6 V, each device's VDS less its saturation voltage, with `icasc_v` and `gate_v` | two operating points with IOUT at 1.0 V; it reads the devices by their names in the cell, so it runs with `--schematic` only |
 | `benches/ramp.sp` | `peak_ratio`, `settle_us` | the start-up study above |
 
 The inputs are stepped over the whole range because both pairs of the copy amplifier conduct near VIN = 1 V, where neither end of the range shows the copy loop's worst margin. As in the buffer's benches, diode clamps keep the resistor nodes between -0.3 V and VDD + 0.3 V. The inner nodes RAM, VM, RBM, RCM and GC, and the buffer's damping nodes (`xdut.xbuf.nc3`), are reached by their names in the cell (`xdut.vm`), so the layouts must label them. GC, between RZ and MC, carries no current at DC. Before it was clamped, the copy bench at ff_hot settled on a false solution with GC near -1e15 V at one input (VIN = 1.2 V, IOUT at 0.6 V), and printed a nonlinearity of 71%. The benches also start each operating point with gmin stepping (`.options noopiter`), because a plain Newton start can drive the resistor nodes far enough to overflow the kit's resistor expression, which ngspice reports as an error.
@@ -437,7 +479,7 @@ The inputs are stepped over the whole range because both pairs of the copy ampli
 |---|---|---|
 | `signoff/primitives.toml` | The device cells and every primitive, each at its smallest accepted size and over a grid of larger ones: DRC, LVS, extraction, a bench on two pairs at the modulator's five corners, the MiM ratio bench at tt, and two faults that the geometry checker must catch | `SIGNOFF PASS` |
 | `signoff/rings.toml` | Guard rings around empty boxes: DRC and extraction only (`--only drc,pex`), because they hold no device | `SIGNOFF PARTIAL` |
-| `signoff/modulator.toml` | The modulator's specification (`signoff/modulator.limits.toml`, a copy of the locked file), with the buffer's and the V-to-I converter's rows judged on their schematics and the project's own rows `buffer_phase_margin`, `buffer_gain_margin`, `gain_margin`, `buffer_settling`, `copy_error`, `copy_nonlinearity` and `startup` | `SIGNOFF OPEN` |
+| `signoff/modulator.toml` | The modulator's specification (`signoff/modulator.limits.toml`, a copy of the locked file), with the buffer's and the V-to-I converter's rows judged on their schematics and the project's own rows `buffer_phase_margin`, `buffer_gain_margin`, `gain_margin`, `buffer_settling`, `copy_error`, `copy_nonlinearity`, `copy_nonlinearity_mismatch`, `copy_offset_3sigma` and `startup` | `SIGNOFF OPEN` |
 
 Sign-off simulates with the kit's combined ngspice library (`libs.tech/combined/sky130.lib.spice` under the sky130A kit), and so do the project's tests and `make lut`. The kit's other ngspice library (`libs.tech/ngspice/sky130.lib.spice`) does not give the same resistor. A res_xhigh_po_0p69 unit of two 170 um segments in series is 1.073 MOhm at tt in the combined library and 0.986 MOhm in the other, 8.7% apart (an operating point of each at 0.5 V, ngspice 45). Take every resistor figure in this guide as the combined library's. The formula row will read R from the netlist that sign-off simulates, never from a nominal sheet resistance.
 
@@ -445,7 +487,7 @@ The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halv
 
 `signoff/primitives.toml` also plants two faults, each a patch under `tests/faults/` applied to a copy of the project. `pair_dummy_deleted` cuts the left dummy's gate out of every interdigitated pair's layout, and `guard_ring_segment_deleted` leaves the tap and li off the right side of every ring that `tap_ring` draws. After `make cells` in the copy, `make check-geometry` must fail and print `missing dummy` or `open ring`. In the sign-off run of 2026-12-21 (`signoff run signoff/primitives.toml`, SIGNOFF PASS) both were caught, in 14 s together.
 
-`signoff/modulator.toml` holds seven rows of the project's own. `buffer_phase_margin` (at least 55 deg) and `buffer_gain_margin` (at least 10 dB) judge the buffer's own loop with its plain resistor load, and `buffer_settling` (at most 1 mV) judges a sustained oscillation. `gain_margin` (at least 10 dB) takes the lower of the V-to-I converter's two loops, beside the specification's phase_margin row. Both gain-margin rows run at the five corners and three supplies. `copy_error` (at most 0.5%, at tt) and `copy_nonlinearity` (at most 0.5%, at every corner) judge the V-to-I converter's current copy. `startup` (1%) ramps VDD from zero, then asserts and releases PD, because a beta multiplier can rest at zero current. Its bench is not written yet, so that row is open.
+`signoff/modulator.toml` holds nine rows of the project's own. `buffer_phase_margin` (at least 55 deg) and `buffer_gain_margin` (at least 10 dB) judge the buffer's own loop with its plain resistor load, and `buffer_settling` (at most 1 mV) judges a sustained oscillation. `gain_margin` (at least 10 dB) takes the lower of the V-to-I converter's two loops, beside the specification's phase_margin row. Both gain-margin rows run at the five corners and three supplies. `copy_error` (at most 0.5%, at tt) and `copy_nonlinearity` (at most 0.5%, at every corner) judge the V-to-I converter's current copy at the three supplies, and `copy_nonlinearity_mismatch` holds every one of 30 mismatch samples at tt, ss_cold and ff_hot to the same 0.5%. `copy_offset_3sigma` (within 12 mV at 3 sigma, 30 samples at tt, ss_cold and ff_hot) judges the copy amplifier's offset referred to VIN. `startup` (1%) ramps VDD from zero, then asserts and releases PD, because a beta multiplier can rest at zero current. Its bench is not written yet, so that row is open.
 
 `signoff/pending` holds every row, cell, primitive, view, study and fault of the plan that is not met or not built yet, each with its reason. Rows keyed `modulator:...` are read by sign-off, and rows keyed `visal:...` are the project's own. `doc/design_review.rst` answers each finding of the design review and names what covers it. Two findings of its second part were shown on single devices by `make review-cases` (decks in `benches/review`, figures read by `scripts/review_cases.py`).
 
@@ -460,7 +502,7 @@ The pair benches (`benches/pair_nfet.sp`, `benches/pair_pfet.sp`) bias both halv
 | `visal/check/` | The geometry checker (`geometry.py`) and its netlist reader (`netlist.py`) |
 | `visal/primitives/` | Device cells and the primitives: pairs (`pair.py`, `centroid.py`, on the rows of `matched.py`), mirror, MiM array, resistor string, PNP array, guard rings (`ring.py`, `guard.py`) and device row |
 | `benches/` | ngspice decks for sign-off (the pairs, the MiM arrays, the buffer and the V-to-I converter), and `benches/review` for the review cases |
-| `scripts/` | The runner of the review-case decks |
+| `scripts/` | The runner of the review-case decks, and the copy amplifier study (`copy_study.py`, its candidates in `copy_candidates.toml` and its copy-loop deck `copy_loop_study.sp`) |
 | `signoff/` | Sign-off configurations, the locked limits copy and `pending` |
 | `tests/` | pytest suites, with `tests/cases/` for inputs written here and `tests/faults/` for the fault patches |
 | `doc/` | The design review table |
