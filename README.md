@@ -447,17 +447,17 @@ The amplifier and the copy pair grow by 644 um2, well inside their allowance, bu
 
 ### Start-up study
 
-`benches/ramp.sp` ramps VDD from zero in 10 us with PD low, the bias currents rising with it, and IOUT held at 0.8 V. It prints the peak of IOUT over its settled value and the time to settle within 1%. No row reads it. The run below is `signoff sim signoff/modulator.toml ramp --schematic` on 2026-12-22.
+`benches/ramp.sp` ramps VDD from zero in 10 us with PD low, the bias currents rising with it, and IOUT held at 0.8 V. It prints the peak of IOUT over its settled value and the time to settle within 1%. No row reads it. The run below is `signoff sim signoff/modulator.toml ramp --schematic` on 2026-12-22 at 21:46, on the resized copy amplifier. The run of the same day before the resizing is given beside it.
 
-| Corner | Peak over settled, VIN 0.2 V | Settling, VIN 0.2 V | Peak over settled, VIN 1.6 V | Settling, VIN 1.6 V |
-|---|---|---|---|---|
-| tt | 5.09 | 67 us | 1.06 | 58 us |
-| ss_cold | 3.44 | 70 us | 1.00 | 63 us |
-| ff_hot | 5.21 | 64 us | 1.00 | 50 us |
-| fs_hot_high | 6.37 | 56 us | 1.07 | 52 us |
-| sf_cold_high | 4.94 | 76 us | 1.07 | 68 us |
+| Corner | Peak over settled, VIN 0.2 V | Settling, VIN 0.2 V | Peak over settled, VIN 1.6 V | Settling, VIN 1.6 V | Before: peak and settling at 0.2 V |
+|---|---|---|---|---|---|
+| tt | 1.00 | 111 us | 1.00 | 86 us | 5.09, 67 us |
+| ss_cold | 1.00 | 120 us | 1.01 | 106 us | 3.44, 70 us |
+| ff_hot | 1.00 | 86 us | 1.00 | 72 us | 5.21, 64 us |
+| fs_hot_high | 1.00 | 92 us | 1.01 | 74 us | 6.37, 56 us |
+| sf_cold_high | 1.00 | 120 us | 1.00 | 95 us | 4.94, 76 us |
 
-G stays at VDD until the copy amplifier's bias is up, as intended. The peak at 0.2 V comes from the buffer: its output sits near 1.0 V for about 40 us after the ramp at tt, so VM is near 0.5 V when the copy loop starts, and IOUT follows it: at tt it stays above 1.5 times its settled value from 40 to 51 us after the start of the ramp, with its peak (5.1 times) at 44 us. The modulator's startup row will judge whether the third LOW and HIGH times still come out right.
+G stays at VDD until the copy amplifier's bias is up, as intended. The buffer's output sits near 1.0 V for about 40 us after the ramp at tt, so VM is near 0.5 V when the copy loop starts. Before the resizing IOUT followed it, with a peak of 5.1 times its settled value at 44 us. The resized copy loop slews G more slowly, into a larger MC with a folding source of 25 nA, so it no longer follows the buffer's excursion and IOUT does not overshoot, but it settles 20 to 45 us later. The modulator's startup row will judge whether the third LOW and HIGH times still come out right (`visal:study:copy_loop_recovery`).
 
 ### Benches
 
