@@ -725,7 +725,7 @@ at RCT (``scripts/copy_loop_study.sp``, VIN by 100 mV) at the five corners and
 at 1.62 and 1.98 V, and for the last two also at 1.8 V. The runs were made
 during the study by a harness of which ``scripts/copy_study.py`` is the kept
 form. The kept script was then run on the candidates *as_built* and *bias* in
-full, on *bias_long_m1* for its offset and on *reviewed* (under an earlier
+full, on *bias_long_m1* for its offset and on *first_reading* (under an earlier
 name), and reproduced the figures below to the printed digits. The margins are the least over
 the corners and supplies run, and are read by 100 mV, so the loop bench by
 50 mV reads them a little lower.
@@ -766,7 +766,7 @@ the corners and supplies run, and are read by 100 mV, so the loop bench by
      - MC 48 µm, RZ 60 µm
      - 3.00 / 2.92 mV
      - 60.3°, 11.15 dB
-   * - reviewed
+   * - first_reading
      - mirror 6/20 µm, cascode-bias stack 0.6/16 µm
      - 3.03 / 2.94 mV
      - 61.6°, 11.1 dB
@@ -796,8 +796,8 @@ Two readers who had no part in the change each read the specification, the
 plan's section Budgets, findings 18 to 20 and 24 to 26 and the built netlists,
 ran the benches and their own cases with ``signoff sim`` at the worst corners,
 and reported only faults they could show. The first read the candidate
-*reviewed*, the second the candidate *chosen* with MC at 48 µm, RZ at 60 µm
-and the NMOS pair at 10/2 µm.
+*first_reading*, the second the candidate *nmos_pair_10* (MC at 48 µm, RZ at
+60 µm and the NMOS pair at 10/2 µm). Neither read *chosen* itself.
 
 .. list-table::
    :header-rows: 1
@@ -814,8 +814,9 @@ and the NMOS pair at 10/2 µm.
        NMOS pair grew to 14/2 µm: −11.18 to 8.29 mV. The second reading
        found the folding sources MP3A and MP4A to carry most of that offset
        (their threshold reaches the input at 1.12 times, the pair's at 1),
-       and another set of seeds gave −10.94 to 11.48 mV, so the row holds
-       with little margin.
+       and on that version another set of seeds gave −10.94 to 11.48 mV.
+       The built version was run on the row's seeds only, so it holds
+       with little margin and no second set.
    * - 2
      - First reading: the copy loop recovers three to four times more slowly
        after a PD release or a step of VIN, because the folding sources were
@@ -845,7 +846,7 @@ and the NMOS pair at 10/2 µm.
      - Second reading: ``copy_nonlinearity_mismatch`` at ss_cold is 0.498 %
        in sample 3, against 0.5 %.
      - Sample 3's nonlinearity comes mostly from the buffer: its offset
-       moves by 4 mV between VIN 0.2 and 0.4 V as its input pairs hand
+       moves by 4.0 mV between VIN 0.2 and 0.45 V as its input pairs hand
        over, and falls by 5.4 mV at VIN 1.6 V, where its output is short
        of headroom on 1.62 V (``visal:unmet:buffer_headroom_output_pmos``).
        With the NMOS pair at 14/2 µm it reads 0.495 %, and the row holds

@@ -418,9 +418,9 @@ The copy amplifier's offset referred to VIN is given below, from the 30 samples 
 | ff_hot | 0.2 V | -0.39 mV | 2.99 mV | -9.36 mV | 8.57 mV |
 | ff_hot | 1.6 V | -0.46 mV | 2.51 mV | -7.97 mV | 7.06 mV |
 
-The row holds at ss_cold and VIN = 1.6 V with 0.8 mV to spare. There the PMOS pair is cut off, and the folding sources MP3A and MP4A carry most of the offset, so that figure moves with the seeds: another set of 30 gave -10.94 to 11.48 mV in the second reading.
+The row holds at ss_cold and VIN = 1.6 V with 0.8 mV to spare. There the PMOS pair is cut off, and the folding sources MP3A and MP4A carry most of the offset, so that figure moves with the seeds: on the version with a 10/2 um NMOS pair, the second reading's other set of 30 gave -10.94 to 11.48 mV. The built version was run on the row's seeds only.
 
-The copy error at both ends of the range, with IOUT held at 0.6 V, is given below at each corner's worst supply (the copy bench of the 21:10 run). Only tt is judged. At ss_cold and 1.98 V the error at 0.2 V reaches -0.462%, close to the limit that tt is held to. At fs_hot_high and 1.62 V the buffer's output is short of headroom at VIN = 1.6 V (`visal:unmet:buffer_headroom_output_pmos`), which gives the -0.316% there and the nonlinearity of 0.273%. With mismatch, the copy error at VIN = 0.2 V spreads by a sigma of 3.20% about a mean of -0.49% (-10.1 to 9.1% at 3 sigma), against 10.1% about -1.21% before the change (the copy bench's rerun named above, and the same bench on the netlists before it). Sample 3 at ss_cold holds `copy_nonlinearity_mismatch` with 0.005% to spare: the buffer's offset moves by 4 mV between VIN 0.2 and 0.4 V as its input pairs hand over, and falls by 5.4 mV at VIN 1.6 V, where its output is short of headroom on 1.62 V. Before the change the worst of the same 90 samples was 0.620% at tt.
+The copy error at both ends of the range, with IOUT held at 0.6 V, is given below at each corner's worst supply (the copy bench of the 21:10 run). Only tt is judged. At ss_cold and 1.98 V the error at 0.2 V reaches -0.462%, close to the limit that tt is held to. At fs_hot_high and 1.62 V the buffer's output is short of headroom at VIN = 1.6 V (`visal:unmet:buffer_headroom_output_pmos`), which gives the -0.316% there and the nonlinearity of 0.273%. With mismatch, the copy error at VIN = 0.2 V spreads by a sigma of 3.20% about a mean of -0.49% (-10.1 to 9.1% at 3 sigma), against 10.1% about -1.21% before the change (the copy bench's rerun named above, and the same bench on the netlists before it). Sample 3 at ss_cold holds `copy_nonlinearity_mismatch` with 0.005% to spare: the buffer's offset moves by 4.0 mV between VIN 0.2 and 0.45 V as its input pairs hand over, and falls by 5.4 mV from 1.55 to 1.6 V, where its output is short of headroom on 1.62 V (the sample's tables in the clean-clone CI run). Before the change the worst of the same 90 samples was 0.620% at tt.
 
 | Corner | Error at VIN = 0.2 V | Error at VIN = 1.6 V | IOUT at 0.2 V | IOUT at 1.6 V | Nonlinearity |
 |---|---|---|---|---|---|
