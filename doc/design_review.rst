@@ -691,8 +691,10 @@ stronger clamps (README, section V-to-I converter).
        put well below the crossover.
      - Items ``phase_margin/schematic`` and ``gain_margin/schematic`` with
        100 fF at RCT: the copy loop keeps 58.2° (sf_cold_high, 1.8 V, VIN
-       1.45 V) and 12.14 dB (sf_cold_high, 1.98 V, VIN 1.6 V). Not sampled
-       with mismatch (``visal:unmet:copy_loop_margin_mismatch``).
+       1.45 V) and 12.14 dB (sf_cold_high, 1.98 V, VIN 1.6 V) without the
+       resistor's temperature coefficients. With the kit's coefficients it
+       fails 55° at sf_cold_high (``modulator:spec:phase_margin``). Not
+       sampled with mismatch (``visal:unmet:copy_loop_margin_mismatch``).
    * - 25
      - **The join of RCT and CFB is in no extraction of the converter.**
        Pairs of 20 µm² read 63.4° without it and 51.5° with its 100 fF.
