@@ -397,7 +397,7 @@ The figures below are from `signoff run signoff/modulator.toml` on 2026-12-22 at
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
 | phase_margin, buffer loop | at least 55 deg | 59.2 deg | fs_hot_high at 1.62 V, VIN 1.55 V |
-| phase_margin, copy loop | at least 55 deg | 58.2 deg without the resistor's temperature coefficients, below 55 deg with the kit's | sf_cold_high at 1.8 V, VIN 1.45 V (with the kit's coefficients the row fails at sf_cold_high at 1.8 and 1.98 V, with VIN near the top of the range) |
+| phase_margin, copy loop | at least 55 deg | 58.2 deg without the resistor's temperature coefficients, below 55 deg with the kit's coefficients | sf_cold_high at 1.8 V, VIN 1.45 V (with the coefficients, sf_cold_high at 1.8 and 1.98 V, VIN near the top of the range) |
 | gain_margin, buffer loop | at least 10 dB | 12.59 dB | ff_hot at 1.62 V, VIN 0.3 V |
 | gain_margin, copy loop | at least 10 dB | 12.14 dB | sf_cold_high at 1.98 V, VIN 1.6 V |
 | copy_error (own, tt) | at most 0.5% | 0.058% | tt at 1.98 V, VIN 0.2 V |
